@@ -1,0 +1,62 @@
+CELLS := aegcsa_bias aegcsa_amp aegcsa_feedback aegcsa_buffer aegcsa_inject
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/aegcsa_sequencer_cosim.so
+COSIM_SOURCES := rtl/aegcsa_sequencer.sv rtl/aegcsa_sequencer_cosim.v
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all tools netlists cosim pulse signoff check test clean
+
+all: tools netlists cosim
+
+# tools from outside the repository
+tools:
+	@for tool in ngspice xschem verilator signoff python3; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
+	@mkdir -p $(HOME)/.xschem
+
+# schematics
+netlists: $(NETLISTS)
+
+# xschem keeps only the last --tcl option, so both settings go in one. The
+# subcircuit ports follow the pin order of each cell's own symbol.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/build/xschem -N $*.spice $< </dev/null
+	test -s $@
+	grep -q '^\.subckt $* ' $@
+
+# sequencer for d_cosim
+# vlnggen exits 0 even when verilator fails, so the library is checked after it.
+cosim: $(COSIM) build/cosim/aegcsa_sequencer_model.spice
+
+$(COSIM): $(COSIM_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) </dev/null
+	test -f $@
+
+build/cosim/aegcsa_sequencer_model.spice: $(COSIM)
+	printf '* written by make cosim\n.model sequencer d_cosim simulation="%s" delay=1n\n' $(CURDIR)/$(COSIM) > $@
+
+# main job: pulse response at the typical corner
+pulse: all
+	signoff sim signoff/aegcsa.toml pulse --corner tt --samples 0
+
+# own tests of the measurement code
+check: tools
+	python3 -m pytest -q tests
+
+# sign-off of every configuration, then the open items
+signoff: all
+	status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: check signoff
+
+clean:
+	rm -rf build

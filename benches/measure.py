@@ -1,0 +1,342 @@
+"""Figures of the aegcsa benches, from the waveforms that each deck writes with wrdata.
+
+Run as `python3 benches/measure.py BENCH [FOLDER]` after the deck; FOLDER defaults to
+$SIGNOFF_DIR. Every figure is printed as "name = value". A missing file, a garbled
+line or an event that never happens raises MeasureError, so the run fails.
+"""
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+ELECTRON = 1.602176634e-19
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    A complex vector takes two columns under one name and comes back complex.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no header line")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        if len(rows[-1]) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(rows[-1])} columns, the header has {len(names)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index].lower()
+        values = [row[index] for row in rows]
+        if index + 1 < len(names) and names[index + 1].lower() == name:
+            values = [complex(re, im) for re, im in zip(values, (row[index + 1] for row in rows))]
+            index += 1
+        columns[name] = values
+        index += 1
+    return columns
+
+
+def read_value(path, name):
+    """A scalar that the deck wrote with print NAME > FILE."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    for line in path.read_text().split("\n"):
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().lower() == name.lower():
+            try:
+                return float(words[1].split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: {name} is not a number: {line.strip()!r}") from None
+    raise MeasureError(f"{path}: no value of {name}")
+
+
+def value_at(time, values, when):
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= when <= time[-1] + slack:
+        raise MeasureError(f"time {when:g} lies outside the run ({time[0]:g} to {time[-1]:g})")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            share = (when - time[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window(time, values, start, stop):
+    picked = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(picked) < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g}")
+    return [t for t, _ in picked], [v for _, v in picked]
+
+
+def crossing(time, values, level, start, stop, falling, last=False):
+    """Interpolated time at which values pass level in the given direction."""
+    found = None
+    for index in range(1, len(time)):
+        if time[index] < start or time[index - 1] > stop:
+            continue
+        before, after = values[index - 1] - level, values[index] - level
+        passes = before > 0 >= after if falling else before < 0 <= after
+        if passes:
+            share = before / (before - after)
+            found = time[index - 1] + share * (time[index] - time[index - 1])
+            if not last:
+                return found
+    if found is None:
+        direction = "falls" if falling else "rises"
+        raise MeasureError(f"the signal never {direction} through {level:g} between {start:g} and {stop:g}")
+    return found
+
+
+def step_response(time, out, edge, stop):
+    """Baseline just before edge, the extreme after it, and the 10-90 % time.
+
+    The step's direction is taken from the extreme that lies further from the baseline.
+    """
+    base = value_at(time, out, edge - 1e-9)
+    _, after = window(time, out, edge, stop)
+    low, high = min(after), max(after)
+    falling = base - low >= high - base
+    extreme = low if falling else high
+    amplitude = abs(base - extreme)
+    if amplitude == 0:
+        raise MeasureError(f"no step after {edge:g}")
+    sign = -1 if falling else 1
+    t10 = crossing(time, out, base + sign * 0.1 * amplitude, edge, stop, falling)
+    t90 = crossing(time, out, base + sign * 0.9 * amplitude, edge, stop, falling)
+    return {"base": base, "extreme": extreme, "amplitude": amplitude, "falling": falling, "rise": t90 - t10}
+
+
+def loop_gain(returned, sent, current):
+    """Loop gain from a voltage and a current injection at one break.
+
+    returned and sent are the driver-side and load-side voltages of the voltage run, and
+    current is the current through the break source of the current run, for a unit test
+    current into the load side. Each is a list over frequency.
+    """
+    result = []
+    for driver, load, through in zip(returned, sent, current):
+        voltage_ratio = -driver / load
+        current_ratio = -through / (through + 1)
+        result.append((voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2))
+    return result
+
+
+def unwrapped_phase(values):
+    phases = []
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            phase += 360 * round((phases[-1] - phase) / 360)
+        phases.append(phase)
+    return phases
+
+
+def phase_margin(frequency, gain):
+    """First 0 dB crossing from above, and 180 degrees plus the phase there."""
+    magnitude = [20 * math.log10(abs(value)) for value in gain]
+    if magnitude[0] <= 0:
+        raise MeasureError(f"loop gain is {magnitude[0]:.1f} dB at the lowest frequency")
+    phases = unwrapped_phase(gain)
+    phases = [phase - 360 * round(phases[0] / 360) for phase in phases]
+    for index in range(1, len(frequency)):
+        if magnitude[index - 1] > 0 >= magnitude[index]:
+            share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+            logf = math.log10(frequency[index - 1]) + share * (math.log10(frequency[index]) - math.log10(frequency[index - 1]))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return {"crossover": 10 ** logf, "margin": 180 + phase, "dc_gain_db": magnitude[0]}
+    raise MeasureError("loop gain never falls through 0 dB")
+
+
+def code_errors(peaks):
+    """Error of each code's peak against code/15 of the code-15 peak, in percent."""
+    if sorted(peaks) != list(range(1, 16)):
+        raise MeasureError(f"peaks of codes {sorted(peaks)}, not 1 to 15")
+    full = peaks[15]
+    if full <= 0:
+        raise MeasureError(f"code 15 gives no step ({full:g} V)")
+    return {code: 100 * (peaks[code] / (code / 15 * full) - 1) for code in range(1, 16)}
+
+
+def average(time, values, start, stop):
+    """Mean by the trapezoid rule over [start, stop]."""
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_time(time, offset, limit, start, stop):
+    """Time from start until offset stays within limit up to stop; zero where it never left."""
+    _, inside = window(time, offset, start, stop)
+    if max(inside) <= limit:
+        return 0.0
+    if value_at(time, offset, stop) > limit:
+        raise MeasureError(f"offset still above {limit:g} at {stop:g}")
+    return crossing(time, offset, limit, start, stop, falling=True, last=True) - start
+
+
+# benches
+
+def pulse(folder):
+    figures = []
+    for charge, name in ((0.06e-12, "pulse_0p06"), (0.2e-12, "pulse_0p2"), (0.6e-12, "pulse_0p6")):
+        table = read_table(folder / f"{name}.txt")
+        step = step_response(table["time"], table["v(out)"], 20e-9, table["time"][-1])
+        if not step["falling"]:
+            raise MeasureError(f"{name}: OUT rises, the channel must invert")
+        figures.append(("gain_mv_fc", step["amplitude"] / charge * 1e-12))
+    rise_on = step["rise"]
+    figures.append(("rise_ns", rise_on * 1e9))
+
+    table = read_table(folder / "pulse_off.txt")
+    step = step_response(table["time"], table["v(out)"], 20e-9, table["time"][-1])
+    figures.append(("rise_off_ns", step["rise"] * 1e9))
+    figures.append(("gain_off_mv_fc", step["amplitude"] / 0.6))
+    figures.append(("rise_ratio", rise_on / step["rise"]))
+    return figures
+
+
+def noise(folder):
+    noise_rms = read_value(folder / "noise_total.txt", "onoise_total")
+    table = read_table(folder / "noise_gain.txt")
+    step = step_response(table["time"], table["v(out)"], 20e-9, table["time"][-1])
+    gain = step["amplitude"] / 60e-15
+    return [("onoise_uv", noise_rms * 1e6), ("gain_v_pc", gain * 1e-12), ("enc_e", noise_rms / gain / ELECTRON)]
+
+
+def loop(folder):
+    figures = []
+    crossover = None
+    for name in ("csa_on", "csa_off", "buffer_on", "buffer_off"):
+        voltage = read_table(folder / f"loop_{name}_voltage.txt")
+        current = read_table(folder / f"loop_{name}_current.txt")
+        gain = loop_gain(voltage["driver"], voltage["load"], current["through"])
+        result = phase_margin(voltage["frequency"], gain)
+        figures += [(f"crossover_{name}_mhz", result["crossover"] / 1e6), (f"dc_gain_{name}_db", result["dc_gain_db"])]
+        # the buffer's row holds both of its modes
+        if name.startswith("buffer"):
+            figures.append(("pm_buffer_deg", result["margin"]))
+        figures.append((f"pm_{name}_deg", result["margin"]))
+        if name == "csa_on":
+            crossover = result["crossover"]
+
+    closed = read_table(folder / "loop_bootstrap.txt")
+    shortfall = [100 * abs(1 - far / near) for far, near in zip(closed["v(far)"], closed["v(in)"])]
+    figures.append(("one_minus_ab_pct", value_at(closed["frequency"], shortfall, crossover)))
+    figures.append(("one_minus_ab_10mhz_pct", value_at(closed["frequency"], shortfall, 10e6)))
+
+    table = read_table(folder / "loop_overshoot.txt")
+    time, out = table["time"], table["v(out)"]
+    step = step_response(time, out, 20e-9, 400e-9)
+    # rf discharges cf by a few percent in 400 ns, so the settled level at the peak
+    # comes from a straight line through 200 ns and 400 ns
+    peak_time = time[out.index(step["extreme"])]
+    middle, late = value_at(time, out, 200e-9), value_at(time, out, 400e-9)
+    settled = middle - (late - middle) * (200e-9 - peak_time) / 200e-9
+    final = abs(settled - step["base"])
+    figures.append(("overshoot_pct", 100 * (step["amplitude"] - final) / final))
+    return figures
+
+
+def testmode(folder, threshold_share=0.5):
+    table = read_table(folder / "testmode.txt")
+    time, out = table["time"], table["v(out)"]
+    high = max(table["v(test_pin)"])
+    level = threshold_share * high
+    test_rise = crossing(time, table["v(test_pin)"], level, 0, time[-1], falling=False)
+    first_edge = crossing(time, table["v(inj0)"], level, test_rise, time[-1], falling=False)
+    done = crossing(time, table["v(done)"], level, test_rise, time[-1], falling=False)
+
+    peaks, first_step = {}, None
+    for code in range(1, 16):
+        edge = first_edge + (code - 1) * 40e-6
+        step = step_response(time, out, edge - 99e-9, edge + 2e-6)
+        if code == 1:
+            first_step = step
+        peaks[code] = step["amplitude"] if step["falling"] else -step["amplitude"]
+    errors = code_errors(peaks)
+
+    _, sequence = window(time, out, first_edge, first_edge + 600e-6)
+    figures = [("done_us", (done - test_rise) * 1e6)]
+    figures += [("code_error_pct", errors[code]) for code in range(1, 16)]
+    figures += [("out_lowest_v", min(sequence)), ("out_highest_v", max(sequence))]
+    figures += [("code1_step_mv", 1000 * (first_step["extreme"] - first_step["base"])), ("code15_peak_mv", 1000 * peaks[15])]
+    return figures
+
+
+def power(folder):
+    table = read_table(folder / "power.txt")
+    supply = [-v * i for v, i in zip(table["v(vdd)"], table["i(vdd)"])]
+    current = [-i for i in table["i(vdd)"]]
+    return [("supply_ma", average(table["time"], current, 10e-6, 20e-6) * 1e3),
+            ("supply_mw", average(table["time"], supply, 10e-6, 20e-6) * 1e3)]
+
+
+def startup(folder):
+    table = read_table(folder / "startup.txt")
+    time = table["time"]
+    offset = [abs(o - i) for o, i in zip(table["v(out)"], table["v(in)"])]
+    ready = settle_time(time, offset, 0.01, 0, time[-1])
+    return [("ready_ms", ready * 1e3), ("out_final_v", table["v(out)"][-1]), ("far_final_v", table["v(far)"][-1])]
+
+
+def toggle(folder):
+    table = read_table(folder / "toggle.txt")
+    time, out, near, far = table["time"], table["v(out)"], table["v(in)"], table["v(far)"]
+    offset = [abs(o - i) for o, i in zip(out, near)]
+    _, inputs = window(time, near, 4e-6, time[-1])
+    figures = [("in_lowest_v", min(inputs)), ("in_highest_v", max(inputs))]
+    for name, change, pulse_time in (("disable", 5e-6, 25e-6), ("enable", 200e-6, 220e-6)):
+        _, moved = window(time, far, change - 0.1e-6, pulse_time - 1e-6)
+        far_step = 1000 * (max(moved) - min(moved))
+        settle = settle_time(time, offset, 0.01, change, pulse_time - 0.1e-6) * 1e6
+        figures += [(f"far_step_{name}_mv", far_step), ("far_step_mv", far_step)]
+        figures += [(f"settle_{name}_us", settle), ("settle_us", settle)]
+        step = step_response(time, out, pulse_time, pulse_time + 1e-6)
+        figures.append((f"gain_after_{name}_mv_fc", step["amplitude"] / 0.6))
+    return figures
+
+
+BENCHES = {"pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

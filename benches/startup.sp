@@ -1,0 +1,28 @@
+* aegcsa start-up from a supply ramp
+
+.include spice/aegcsa_channel.spice
+
+* 10 us supply ramp, then the reference current over 10 us
+vdd VDD 0 pwl(0 0 10u {vdd})
+iref VDD IREF pwl(0 0 10u 0 20u 10u)
+
+* channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 aegcsa_channel
+renable VDD EN 1k
+cload OUT 0 2p
+
+* detector
+cdetector F IN 10p
+rbias F VDET 10meg
+vdet VDET 0 pwl(0 0 10u {vdd/2})
+ccouple F FAR 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(in) v(far)
+tran 100n 4m
+wrdata startup.txt v(out) v(in) v(far)
+.endc
+
+.end

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+specification and the plan. A second reading of the plan added case 10. Each row gives the failing case, its
+severity, the fix and the bench or figure that covers it. Figures named below are printed by the benches in
+``benches/`` and judged by ``signoff`` where a locked row names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Only 100/110 of the detector charge reaches Cf. With Cf at 1 pF the gain is 0.909 mV/fC at tt and
+       0.81 mV/fC at the high cap corner, below 0.85.
+     - serious
+     - Cf is drawn at 0.93 pF. The gain is 0.988 mV/fC at tt and 0.877 to 1.121 mV/fC over the corners.
+     - pulse ``gain_mv_fc`` at 0.06, 0.2 and 0.6 pC (rows gain_tt, gain, gain_mismatch)
+   * - 2
+     - Gain is read at the peak, so a loop at 50 degrees overshoots about 17 % and code 1 reads high against
+       the slewing code 15.
+     - serious
+     - The enabled loop has over 90 degrees of margin and no measurable overshoot. The first stage slews at
+       over 100 V/us.
+     - loop ``overshoot_pct`` beside ``pm_csa_on_deg``; pulse gain at 0.06 against 0.6 pC; testmode codes 1
+       and 2
+   * - 3
+     - A falling INJ edge lifts OUT by the step of the rising edge, and a single inverter a bit gives steps of
+       the wrong sign.
+     - serious
+     - Two inverters a bit, so a rising INJ pushes charge of the detector's sign. Rf's n-well is at VDD.
+     - testmode ``out_lowest_v``, ``out_highest_v`` and ``code1_step_mv`` (negative when OUT falls)
+   * - 4
+     - Holding FAR at VSS when the bootstrap is off puts 9.1 pC into IN at each change of BUF_EN.
+     - serious
+     - With BUF_EN low the buffer's tail moves to a second pair on VCM, so FAR stays at VCM and no switch is
+       placed in the signal input.
+     - toggle bench: ``in_lowest_v``, ``in_highest_v``, ``far_step_*_mv``, ``settle_*_us`` and
+       ``gain_after_*_mv_fc``
+   * - 5
+     - The buffer was budgeted for 250 MHz into 9.1 pF. The detector path from FAR back to IN acts as a
+       feed-forward capacitance, so only FAR's stray capacitance sets 1 - Ab.
+     - serious
+     - The buffer is sized for gm and noise, and FAR's stray capacitance is kept small.
+     - loop ``one_minus_ab_pct`` at the csa crossover and ``one_minus_ab_10mhz_pct``; noise ``enc_e``
+   * - 6
+     - A GBW of 40 MHz gives a rise near 22 ns at tt and up to 28 ns at ss_hot.
+     - moderate
+     - The first stage runs at 150 uA with a 1.4 pF Miller capacitor and a nulling resistor.
+     - pulse ``rise_ns`` at ss_hot (row rise); loop ``crossover_csa_on_mhz``
+   * - 7
+     - Rf can not stay linear over a 0.6 V step, because its gate would have to go below VSS.
+     - moderate
+     - Rf is specified at small signal and its gate comes from a replica in the bias block. Large steps return
+       at Rf's current limit.
+     - startup ``ready_ms``; toggle ``settle_*_us``. A timed return of a 0.6 V step is not yet a bench.
+   * - 8
+     - TEST_EN cleared INJ asynchronously, so a short low pulse cleared a code without a restart.
+     - moderate
+     - Both edges of TEST_EN pass the two-flop synchroniser, and INJ moves only on clock edges.
+     - testmode ``done_us`` (row testmode_done). The sequencer's own bench is not yet written.
+   * - 9
+     - The block diagram wired the detector between F and FAR and left IN unconnected.
+     - moderate
+     - Every bench wires the current source and 10 pF from F to IN, 10 MOhm from F to VDET and 100 pF from F
+       to FAR.
+     - pulse ``gain_mv_fc`` at tt (row gain_tt)
+   * - 10
+     - With BUF_EN low the buffer is still a live unity-gain amplifier, but its loop was judged only with
+       BUF_EN high. Disabled, its input sits on VCM and its loop crosses near 400 MHz.
+     - moderate
+     - The loop bench breaks the buffer loop in both modes and prints ``pm_buffer_deg`` for each, so the
+       row holds both.
+     - loop ``pm_buffer_deg`` (twice), ``pm_buffer_on_deg``, ``pm_buffer_off_deg``

@@ -1,0 +1,200 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def exponential_step(amplitude, tau, edge=20e-9, stop=300e-9, base=0.95, points=3000):
+    time = [stop * index / points for index in range(points + 1)]
+    out = [base + (amplitude * (1 - math.exp(-(t - edge) / tau)) if t > edge else 0.0) for t in time]
+    return time, out
+
+
+# reading
+
+def test_complex_columns_come_back_complex():
+    table = measure.read_table(CASES / "complex_columns.txt")
+    assert table["v(far)"][1] == complex(0.5, -0.5)
+    assert table["v(in)"][0] == complex(1, 1)
+    assert table["frequency"] == [1e6, 2e6]
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "extra_column.txt", "missing.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / name)
+
+
+def test_missing_scalar_fails(tmp_path):
+    (tmp_path / "noise_total.txt").write_text("onoise_spectrum = 1e-9\n")
+    with pytest.raises(MeasureError):
+        measure.read_value(tmp_path / "noise_total.txt", "onoise_total")
+
+
+# step response
+
+def test_single_pole_rise_is_tau_ln9():
+    time, out = exponential_step(-0.6, 5e-9)
+    step = measure.step_response(time, out, 20e-9, 300e-9)
+    assert step["falling"]
+    assert step["rise"] == pytest.approx(5e-9 * math.log(9), rel=0.005)
+    assert step["amplitude"] == pytest.approx(0.6, rel=0.001)
+
+
+def test_step_direction_follows_the_larger_excursion():
+    time, out = exponential_step(-0.3, 5e-9)
+    bumped = [value + (0.1 if 100e-9 < t < 110e-9 else 0) for t, value in zip(time, out)]
+    assert measure.step_response(time, bumped, 20e-9, 300e-9)["falling"]
+    time, out = exponential_step(0.3, 5e-9)
+    dipped = [value - (0.1 if 100e-9 < t < 110e-9 else 0) for t, value in zip(time, out)]
+    assert not measure.step_response(time, dipped, 20e-9, 300e-9)["falling"]
+
+
+def test_pulse_gain_rise_and_ratio(tmp_path):
+    for name, amplitude in (("pulse_0p06", -0.06), ("pulse_0p2", -0.2), ("pulse_0p6", -0.6)):
+        time, out = exponential_step(amplitude, 5e-9)
+        write_table(tmp_path / f"{name}.txt", ["time", "v(out)"], zip(time, out))
+    time, out = exponential_step(-0.3, 20e-9, stop=600e-9)
+    write_table(tmp_path / "pulse_off.txt", ["time", "v(out)"], zip(time, out))
+    figures = measure.pulse(tmp_path)
+    gains = [value for name, value in figures if name == "gain_mv_fc"]
+    assert gains == pytest.approx([1.0, 1.0, 1.0], rel=0.002)
+    values = dict(figures)
+    assert values["rise_ns"] == pytest.approx(5 * math.log(9), rel=0.005)
+    assert values["rise_ratio"] == pytest.approx(0.25, rel=0.01)
+    assert values["gain_off_mv_fc"] == pytest.approx(0.5, rel=0.002)
+
+
+def test_pulse_refuses_a_rising_output(tmp_path):
+    for name in ("pulse_0p06", "pulse_0p2", "pulse_0p6", "pulse_off"):
+        time, out = exponential_step(0.2, 5e-9)
+        write_table(tmp_path / f"{name}.txt", ["time", "v(out)"], zip(time, out))
+    with pytest.raises(MeasureError):
+        measure.pulse(tmp_path)
+
+
+# loop gain
+
+def test_two_injections_recover_a_loaded_loop():
+    # loop with a controlled source, output impedance zo and load zl; the true loop gain is
+    # gain * zl / (zl + zo)
+    for gain, zo, zl in ((1000 / (1 + 0.5j), 300 + 50j, 1000 - 2000j), (3 - 4j, 50, 20 + 900j)):
+        load = -1 / ((gain + 1) + zo / zl)
+        driver = load + 1
+        injected = 1 / ((gain + 1) / zo + 1 / zl)
+        through = -(gain + 1) * injected / zo
+        assert measure.loop_gain([driver], [load], [through])[0] == pytest.approx(gain * zl / (zl + zo), rel=1e-9)
+
+
+def two_pole(frequency, gain, pole1, pole2):
+    return [gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in frequency]
+
+
+def test_phase_margin_of_two_poles():
+    frequency = [10 ** (3 + index / 200) for index in range(1300)]
+    loop = two_pole(frequency, 1000, 1e5, 150e6)
+    result = measure.phase_margin(frequency, loop)
+    # bisection on |T| = 1 as an independent answer
+    low, high = 1e6, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(two_pole([middle], 1000, 1e5, 150e6)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 + math.degrees(cmath.phase(two_pole([low], 1000, 1e5, 150e6)[0]))
+    assert result["crossover"] == pytest.approx(low, rel=0.01)
+    assert result["margin"] == pytest.approx(expected, abs=0.3)
+    assert result["dc_gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_phase_margin_past_180_degrees_of_lag():
+    frequency = [10 ** (3 + index / 200) for index in range(1300)]
+    loop = [value / (1 + 1j * f / 20e6) ** 2 for value, f in zip(two_pole(frequency, 1000, 1e5, 1e9), frequency)]
+    assert measure.phase_margin(frequency, loop)["margin"] < 0
+
+
+def test_loop_below_0_db_fails():
+    frequency = [1e3, 1e4, 1e5]
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, [0.5, 0.4, 0.3])
+
+
+# test mode
+
+def test_code_errors():
+    peaks = {code: code * 0.0393 for code in range(1, 16)}
+    peaks[7] *= 1.05
+    errors = measure.code_errors(peaks)
+    assert errors[7] == pytest.approx(5, abs=1e-9)
+    assert errors[15] == 0
+    assert errors[3] == pytest.approx(0, abs=1e-9)
+    del peaks[12]
+    with pytest.raises(MeasureError):
+        measure.code_errors(peaks)
+
+
+def test_testmode_sequence(tmp_path):
+    start, step, rows = 12.25e-6, 20e-9, []
+    wrong = {5: 1.03, 11: 0.98}
+    level = 0.95
+    for index in range(int(640e-6 / step) + 1):
+        t = index * step
+        code = int((t - start) // 40e-6) + 1 if t >= start else 0
+        high = t >= start and code <= 15 and (t - start) % 40e-6 < 20e-6
+        inj0 = 1.8 if high and code % 2 else 0.0
+        done = 1.8 if t >= start + 600e-6 else 0.0
+        test_pin = 1.8 if t >= 10.25e-6 else 0.0
+        out = level
+        if high:
+            edge = start + (code - 1) * 40e-6
+            out = level - 0.0393 * code * wrong.get(code, 1) * (1 - math.exp(-(t - edge) / 5e-9))
+        rows.append((t, out, inj0, test_pin, done))
+    write_table(tmp_path / "testmode.txt", ["time", "v(out)", "v(inj0)", "v(test_pin)", "v(done)"], rows)
+    values = measure.testmode(tmp_path)
+    errors = [value for name, value in values if name == "code_error_pct"]
+    assert errors[4] == pytest.approx(3, abs=0.05)
+    assert errors[10] == pytest.approx(-2, abs=0.05)
+    assert errors[0] == pytest.approx(0, abs=0.05)
+    figures = dict(values)
+    assert figures["done_us"] == pytest.approx(602, abs=0.05)
+    assert figures["code1_step_mv"] < 0
+
+
+# averages and settling
+
+def test_average_of_a_ramp():
+    time = [index * 1e-6 for index in range(21)]
+    values = [2 * t for t in time]
+    assert measure.average(time, values, 10e-6, 20e-6) == pytest.approx(30e-6, rel=1e-9)
+
+
+def test_settle_takes_the_last_exit():
+    time = [index * 1e-6 for index in range(201)]
+    offset = [0.5 * math.exp(-t / 10e-6) + (0.05 if 100e-6 < t < 120e-6 else 0) for t in time]
+    assert measure.settle_time(time, offset, 0.01, 0, 200e-6) == pytest.approx(120e-6, abs=1.5e-6)
+    quiet = [0.001] * len(time)
+    assert measure.settle_time(time, quiet, 0.01, 0, 200e-6) == 0
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, [0.5] * len(time), 0.01, 0, 200e-6)
+
+
+def test_command_fails_on_an_empty_folder(tmp_path, capsys):
+    assert measure.main(["measure.py", "pulse", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+    assert measure.main(["measure.py", "nothing"]) == 2
