@@ -19,7 +19,7 @@ severity, the fix and the bench or figure that covers it. Figures named below ar
      - Only 100/110 of the detector charge reaches Cf. With Cf at 1 pF the gain is 0.909 mV/fC at tt and
        0.81 mV/fC at the high cap corner, below 0.85.
      - serious
-     - Cf is drawn at 0.93 pF. The gain is 0.988 mV/fC at tt and 0.877 to 1.121 mV/fC over the corners.
+     - Cf is drawn at 0.93 pF. The gain is 0.988 mV/fC at tt and 0.878 to 1.122 mV/fC over the corners.
      - pulse ``gain_mv_fc`` at 0.06, 0.2 and 0.6 pC (rows gain_tt, gain, gain_mismatch)
    * - 2
      - Gain is read at the peak, so a loop at 50 degrees overshoots about 17 % and code 1 reads high against

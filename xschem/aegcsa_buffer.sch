@@ -9,15 +9,15 @@ T {en to enb inverter} 230 -170 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -310 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -170 0 0 0.2 0.2 {}
 T {local diode for the 10 ua bias} 790 -130 0 0 0.2 0.2 {}
-T {enabled pair, 200 ua, gm near 3 ms} 1030 -270 0 0 0.2 0.2 {}
+T {enabled pair, 270 ua each, gm near 2.8 ms} 1030 -270 0 0 0.2 0.2 {}
 T {enabled pair, fb side} 1390 -270 0 0 0.2 0.2 {}
 T {disabled pair, fb side} 1750 -270 0 0 0.2 0.2 {}
 T {disabled pair, far holds vcm
 with no switch in the signal path} 2110 -270 0 0 0.2 0.2 {}
 T {lvt pmos mirror, diode side} 1430 -530 0 1 0.2 0.2 {}
 T {lvt pmos mirror} 1630 -530 0 0 0.2 0.2 {}
-T {tail, 60 units} 1210 -130 0 0 0.2 0.2 {}
-T {tail, 60 units} 1930 -130 0 0 0.2 0.2 {}
+T {tail, 90 units} 1210 -130 0 0 0.2 0.2 {}
+T {tail, 90 units} 1930 -130 0 0 0.2 0.2 {}
 T {tail switch, steers the current
 to one pair} 1210 -10 0 0 0.2 0.2 {}
 T {tail switch, steers the current
@@ -199,16 +199,16 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1180 -160 0 0 {name=M5A
 L=0.5
-W=120
-nf=12
+W=180
+nf=18
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -160 0 0 {name=M5B
 L=0.5
-W=120
-nf=12
+W=180
+nf=18
 mult=1
 model=nfet_01v8
 spiceprefix=X

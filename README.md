@@ -4,7 +4,7 @@ aegcsa is one channel of a charge-sensitive preamplifier for a scintillator or s
 hard IP on the SKY130 1.8 V devices for a supply of 1.71 to 1.89 V and -40 to 85 C. A unity-gain buffer copies the
 amplifier input onto the detector's far electrode, so the 10 pF detector seen by the amplifier shrinks by one minus
 the buffer gain. This bootstrapping follows *Integrated Circuit Design for Radiation Sensing and Hardening*
-(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 12 ns at 10 pF where the plain amplifier takes 44 ns (pulse bench at tt,
+(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11 ns at 10 pF where the plain amplifier takes 43 ns (pulse bench at tt,
 schematic). A
 4-bit injection array and a SystemVerilog sequencer give the production tester a charge-injection test mode.
 
@@ -35,16 +35,16 @@ ss_cold, ss_hot and ff_cold, with 20 mismatch samples of the pulse bench and 10 
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.987 to 0.988 | 0.877 (ss_hot), 1.121 (ff_cold) |
-| Rise time 10-90 %, 0.6 pC | 25 ns or less | 12.1 ns | 14.5 ns (ss_hot) |
-| Rise time, bootstrap on over off | 0.5 or less | 0.275 | 0.300 (ss_cold) |
-| ENC estimate, 10 kHz to 100 MHz | 8000 e or less | 2771 e | 3143 e (ss_hot) |
-| Phase margin, csa loop, bootstrap on | 50 deg or more | 110 deg | 98 deg (ss_cold) |
-| Phase margin, csa loop, bootstrap off | 50 deg or more | 103 deg | 102 deg (ff_cold) |
-| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 95 and 106 deg | 94 deg (ff_cold) |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.19 % | 0.50 % (ff_cold) |
+| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.988 to 0.989 | 0.878 (ss_hot), 1.122 (ff_cold) |
+| Rise time 10-90 %, 0.6 pC | 25 ns or less | 11.2 ns | 13.5 ns (ss_hot) |
+| Rise time, bootstrap on over off | 0.5 or less | 0.262 | 0.288 (ss_cold) |
+| ENC estimate, 10 kHz to 100 MHz | 8000 e or less | 2791 e | 3166 e (ss_hot) |
+| Phase margin, csa loop, bootstrap on | 50 deg or more | 111 deg | 102 deg (ss_cold) |
+| Phase margin, csa loop, bootstrap off | 50 deg or more | 101 deg | 100 deg (ff_cold) |
+| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 and 97 deg | 92 deg (ff_cold) |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.18 % | 0.42 % (ff_cold) |
 | DONE after rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us |
-| Supply power, idle | 6 mW or less | 1.99 mW | |
+| Supply power, idle | 6 mW or less | 2.27 mW | |
 | Start-up to OUT within 10 mV of IN | 10 ms or less | 2.9 ms | 3.8 ms (ss_hot) |
 
 The Verilog-A model, the sequencer's own bench and flow, and the layouts of the amplifier, buffer and feedback
