@@ -160,6 +160,8 @@ def phase_margin(frequency, gain):
         raise MeasureError(f"loop gain is {magnitude[0]:.1f} dB at the lowest frequency")
     phases = unwrapped_phase(gain)
     phases = [phase - 360 * round(phases[0] / 360) for phase in phases]
+    if abs(phases[0]) > 90:
+        raise MeasureError(f"loop gain has a phase of {phases[0]:.0f} degrees at the lowest frequency, so the feedback is positive")
     for index in range(1, len(frequency)):
         if magnitude[index - 1] > 0 >= magnitude[index]:
             share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
@@ -233,6 +235,8 @@ def loop(folder):
     for name in ("csa_on", "csa_off", "buffer_on", "buffer_off"):
         voltage = read_table(folder / f"loop_{name}_voltage.txt")
         current = read_table(folder / f"loop_{name}_current.txt")
+        if voltage["frequency"] != current["frequency"]:
+            raise MeasureError(f"loop_{name}: the two injection runs have different frequencies")
         gain = loop_gain(voltage["driver"], voltage["load"], current["through"])
         result = phase_margin(voltage["frequency"], gain)
         figures += [(f"crossover_{name}_mhz", result["crossover"] / 1e6), (f"dc_gain_{name}_db", result["dc_gain_db"])]

@@ -129,6 +129,13 @@ def test_phase_margin_past_180_degrees_of_lag():
     assert measure.phase_margin(frequency, loop)["margin"] < 0
 
 
+def test_positive_feedback_fails():
+    frequency = [10 ** (3 + index / 200) for index in range(1300)]
+    loop = [-value for value in two_pole(frequency, 1000, 1e5, 150e6)]
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
 def test_loop_below_0_db_fails():
     frequency = [1e3, 1e4, 1e5]
     with pytest.raises(MeasureError):

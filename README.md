@@ -51,6 +51,17 @@ The Verilog-A model, the sequencer's own bench and flow, and the layouts of the 
 network are not built yet. They stand in `signoff/pending` with the rows that they serve, so the verdict is
 SIGNOFF OPEN.
 
+## Departures from the plan's budgets
+
+These budgets bind no row of the specification, and each is stated here as built (loop and power benches at tt,
+schematic).
+
+- The csa loop gain at 1 kHz is 52.6 dB, against an amplifier gain budget of 70 dB. The charge gain error that
+  this leaves is below 0.5 %, inside the gain rows' margins.
+- The amplifier draws about 0.66 mA and the buffer 0.55 mA, against 1.0 and 0.6 mA. The channel draws 2.27 mW.
+- The enabled buffer pair has a gm of 2.8 mS, against 3 mS.
+- The sequencer has 19 flip-flops, against about 40.
+
 ## Ports
 
 | Port | Direction | Function |
