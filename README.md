@@ -4,9 +4,9 @@ aegcsa is one channel of a charge-sensitive preamplifier for a scintillator or s
 hard IP on the SKY130 1.8 V devices for a supply of 1.71 to 1.89 V and -40 to 85 C. A unity-gain buffer copies the
 amplifier input onto the detector's far electrode, so the 10 pF detector seen by the amplifier shrinks by one minus
 the buffer gain. This bootstrapping follows *Integrated Circuit Design for Radiation Sensing and Hardening*
-(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11 ns at 10 pF where the plain amplifier takes 43 ns (pulse bench at tt,
-schematic). A
-4-bit injection array and a SystemVerilog sequencer give the production tester a charge-injection test mode.
+(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11 ns at 10 pF where the plain amplifier takes 43 ns
+(pulse bench at tt, schematic). A 4-bit injection array and a SystemVerilog sequencer give the production tester
+a charge-injection test mode.
 
 ```
                                   aegcsa_channel
@@ -53,14 +53,14 @@ SIGNOFF OPEN.
 
 ## Departures from the plan's budgets
 
-These budgets bind no row of the specification, and each is stated here as built (loop and power benches at tt,
-schematic).
+These budgets bind no row of the specification. Each is stated as built, with the run that gave it.
 
-- The csa loop gain at 1 kHz is 52.6 dB, against an amplifier gain budget of 70 dB. The charge gain error that
-  this leaves is below 0.5 %, inside the gain rows' margins.
-- The amplifier draws about 0.66 mA and the buffer 0.55 mA, against 1.0 and 0.6 mA. The channel draws 2.27 mW.
-- The enabled buffer pair has a gm of 2.8 mS, against 3 mS.
-- The sequencer has 19 flip-flops, against about 40.
+- The csa loop gain at 1 kHz is 52.6 dB (loop bench, tt, schematic), against an amplifier gain budget of 70 dB.
+  By estimate, not by a run, the charge gain error that this leaves is below 0.5 %.
+- The amplifier draws about 0.66 mA and the buffer 0.54 mA, against 1.0 and 0.6 mA, and the enabled buffer pair
+  has a gm of 2.8 mS, against 3 mS. These come from an operating point of the channel at tt (schematic), run
+  outside the benches. The channel draws 2.27 mW (power bench, tt, schematic).
+- The sequencer has 19 flip-flops, against about 40, as counted by a Yosys synthesis run outside CI.
 
 ## Ports
 
@@ -68,7 +68,7 @@ schematic).
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IREF | in | reference current, 10 uA sourced into the pin |
-| IN | in | amplifier input and near detector electrode, quiescent at VCM (0.91 to 1.01 V) |
+| IN | in | amplifier input and near detector electrode, quiescent at VCM (0.91 to 1.01 V over the corners, operating points run outside the benches) |
 | OUT | out | charge output, quiescent at VCM, about -1 mV/fC, load 2 pF |
 | FAR | out | buffer output to the far electrode through 100 pF, quiescent at VCM in both modes |
 | BUF_EN | in | static logic, low disables the bootstrap and holds FAR at VCM |
