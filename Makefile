@@ -3,16 +3,18 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/aegcsa_sequencer_cosim.so
 COSIM_SOURCES := rtl/aegcsa_sequencer.sv rtl/aegcsa_sequencer_cosim.v
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/aegcsa_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim pulse signoff check test clean
+.PHONY: all tools netlists cosim layout pulse signoff check test clean
 
-all: tools netlists cosim
+all: tools netlists cosim layout
 
 # tools from outside the repository
 tools:
-	@for tool in ngspice xschem verilator signoff python3; do \
+	@for tool in ngspice xschem verilator magic signoff python3; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 	@mkdir -p $(HOME)/.xschem
@@ -29,6 +31,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o $(CURDIR)/build/xschem -N $*.spice $< </dev/null
 	test -s $@
 	grep -q '^\.subckt $* ' $@
+
+# drawn blocks, one magic script each, run from build/layout so that the
+# generated device cells land beside the top cell
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $@
 
 # sequencer for d_cosim
 # vlnggen exits 0 even when verilator fails, so the library is checked after it.
