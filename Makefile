@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim layout pulse signoff check test clean
+.PHONY: all tools netlists cosim layout pulse crossings signoff check test clean
 
 all: tools netlists cosim layout
 
@@ -58,6 +58,19 @@ build/cosim/aegcsa_sequencer_model.spice: $(COSIM)
 # main job: pulse response at the typical corner
 pulse: all
 	signoff sim signoff/aegcsa.toml pulse --corner tt --samples 0
+
+# crossings of the supply, temperature and passive ranges, outside ci; each
+# block's shortest bench at every crossing corner, logged in build/crossings
+CROSSING_CORNERS := ss_cold_vddhigh ff_hot_vddlow ss_cold_caplow ss_hot_caplow ff_cold_caphigh ff_hot_caphigh
+CROSSING_BENCHES := crossings/aegcsa_crossings.toml:inject,pulse,loop,power,startup
+
+crossings: all
+	@mkdir -p build/crossings
+	status=0; for corner in $(CROSSING_CORNERS); do for run in $(CROSSING_BENCHES); do \
+		config=$${run%%:*}; name=$$(basename $$config .toml); \
+		signoff sim $$config $$(echo $${run#*:} | tr , ' ') --corner $$corner --samples 0 -j 4 \
+			--out build/crossings/$$name.$$corner > build/crossings/$$name.$$corner.log 2>&1 || status=1; \
+		cat build/crossings/$$name.$$corner.log; done; done; exit $$status
 
 # own tests of the measurement code
 check: tools

@@ -190,6 +190,13 @@ def average(time, values, start, stop):
     return area / (stop - start)
 
 
+def edge_charge(time, current, edge, before=0.3e-6, after=0.6e-6):
+    """Charge carried by current over a window around one edge, less the steady
+    current that flows just before it (junction leakage at the hot corners)."""
+    steady = average(time, current, edge - before, edge - 0.05e-6)
+    return (average(time, current, edge - before, edge + after) - steady) * (before + after)
+
+
 def settle_time(time, offset, limit, start, stop):
     """Time from start until offset stays within limit up to stop; zero where it never left."""
     _, inside = window(time, offset, start, stop)
@@ -313,7 +320,7 @@ def toggle(folder):
     offset = [abs(o - i) for o, i in zip(out, near)]
     _, inputs = window(time, near, 4e-6, time[-1])
     figures = [("in_lowest_v", min(inputs)), ("in_highest_v", max(inputs))]
-    for name, change, pulse_time in (("disable", 5e-6, 25e-6), ("enable", 200e-6, 220e-6)):
+    for name, change, pulse_time in (("disable", 5e-6, 110e-6), ("enable", 410e-6, 515e-6)):
         _, moved = window(time, far, change - 0.1e-6, pulse_time - 1e-6)
         far_step = 1000 * (max(moved) - min(moved))
         settle = settle_time(time, offset, 0.01, change, pulse_time - 0.1e-6) * 1e6
@@ -324,7 +331,54 @@ def toggle(folder):
     return figures
 
 
-BENCHES = {"pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle}
+def inject(folder, bits=4):
+    table = read_table(folder / "inject.txt")
+    time, current = table["time"], table["i(vin)"]
+    pins = [table[f"v(p{bit})"] for bit in range(bits)]
+    high = max(pins[0])
+    level = high / 2
+
+    # each bit rises alone first, then all of them together for the full code
+    alone, together = [], []
+    for pin in pins:
+        alone.append(crossing(time, pin, level, 0, time[-1], falling=False))
+        together.append(crossing(time, pin, level, 0, time[-1], falling=False, last=True))
+    if max(together) - min(together) > 10e-9 or min(together) - max(alone) < 1e-6:
+        raise MeasureError("the bits never rise together after rising alone")
+
+    charges = [edge_charge(time, current, edge) for edge in alone]
+    full = edge_charge(time, current, together[0])
+    figures = [(f"q_bit{bit}_pc", charge * 1e12) for bit, charge in enumerate(charges)]
+    figures.append((f"q_code{2 ** bits - 1}_pc", full * 1e12))
+    figures.append(("unit_ff", charges[0] / high * 1e15))
+    worst = max((charge / (2 ** bit * charges[0]) - 1 for bit, charge in enumerate(charges)), key=abs)
+    figures.append(("bit_weight_error_pct", 100 * worst))
+    return figures
+
+
+def rfreturn(folder, small_edge=10e-6, large_edge=110e-6, headroom=0.1, full_scale=0.6e-12):
+    table = read_table(folder / "rfreturn.txt")
+    time, out = table["time"], table["v(out)"]
+    figures = []
+    for name, edge, stop in (("0p06", small_edge, large_edge - 0.1e-6), ("0p6", large_edge, time[-1])):
+        base = value_at(time, out, edge - 0.1e-6)
+        _, after = window(time, out, edge, stop)
+        if base - min(after) < 0.02:
+            raise MeasureError(f"no step after {edge:g}")
+        offset = [abs(value - base) for value in out]
+        figures.append((f"return_{name}_us", settle_time(time, offset, 0.01, edge, stop) * 1e6))
+
+    # dc detector current at which OUT has moved by the headroom that a full-scale
+    # step leaves below its quiescent level
+    sweep = read_table(folder / "rfleak.txt")
+    current = sweep["i-sweep"]
+    drop = [near - output for near, output in zip(sweep["v(in)"], sweep["v(out)"])]
+    limit = crossing(current, drop, drop[0] + headroom, current[0], current[-1], falling=False)
+    figures += [("leak_limit_na", limit * 1e9), ("rate_limit_khz", limit / full_scale * 1e-3)]
+    return figures
+
+
+BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle}
 
 
 def main(argv):

@@ -2,7 +2,8 @@
 
 .include spice/aegcsa_channel.spice
 
-* 10 us supply ramp, then the reference current over 10 us
+* 10 us supply ramp, then the reference current over 10 us; the run
+* outlasts the 10 ms start-up limit
 vdd VDD 0 pwl(0 0 10u {vdd})
 iref VDD IREF pwl(0 0 10u 0 20u 10u)
 
@@ -21,7 +22,7 @@ ccouple F FAR 100p
 set wr_singlescale
 set wr_vecnames
 save v(out) v(in) v(far)
-tran 100n 4m
+tran 100n 10.5m
 wrdata startup.txt v(out) v(in) v(far)
 .endc
 

@@ -205,3 +205,130 @@ def test_command_fails_on_an_empty_folder(tmp_path, capsys):
     assert measure.main(["measure.py", "pulse", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
     assert measure.main(["measure.py", "nothing"]) == 2
+
+
+# injection charge
+
+def injection_table(path, unit=39.6e-15, weights=(1, 2, 4, 8), swap=False, together=True, leakage=0.0):
+    """Pins rise one at a time at 1, 3, 5 and 7 us, then together at 9 us, each for 1 us. Each
+    rising edge pushes its charge into IN as a 20 ns pulse of current, and each falling edge pulls it back."""
+    step = 2e-9
+    rows = []
+    for index in range(int(10.5e-6 / step) + 1):
+        t = index * step
+        pins, current = [], leakage
+        for bit, weight in enumerate(weights):
+            alone = 1e-6 + 2e-6 * bit
+            rises = [alone] + ([9e-6] if together else [])
+            high = any(edge <= t < edge + 1e-6 for edge in rises)
+            pins.append(1.8 if high else 0.0)
+            for edge in rises:
+                if edge <= t < edge + 20e-9:
+                    current += weight * unit / 20e-9
+                if edge + 1e-6 <= t < edge + 1e-6 + 20e-9:
+                    current -= weight * unit / 20e-9
+        if swap:
+            pins[0], pins[3] = pins[3], pins[0]
+        rows.append([t, current] + pins)
+    write_table(path / "inject.txt", ["time", "i(vin)", "v(p0)", "v(p1)", "v(p2)", "v(p3)"], rows)
+
+
+def test_injection_charges(tmp_path):
+    injection_table(tmp_path)
+    figures = dict(measure.inject(tmp_path))
+    assert figures["q_bit0_pc"] == pytest.approx(0.0396, rel=0.01)
+    assert figures["q_bit3_pc"] == pytest.approx(0.3168, rel=0.01)
+    assert figures["q_code15_pc"] == pytest.approx(0.594, rel=0.01)
+    assert figures["unit_ff"] == pytest.approx(22, rel=0.01)
+    assert figures["bit_weight_error_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_injection_less_a_steady_leakage(tmp_path):
+    injection_table(tmp_path, leakage=-2e-9)
+    figures = dict(measure.inject(tmp_path))
+    assert figures["q_bit0_pc"] == pytest.approx(0.0396, rel=0.01)
+    assert figures["q_code15_pc"] == pytest.approx(0.594, rel=0.01)
+
+
+def test_injection_of_the_wrong_sign_reads_negative(tmp_path):
+    injection_table(tmp_path, unit=-39.6e-15)
+    assert dict(measure.inject(tmp_path))["q_code15_pc"] == pytest.approx(-0.594, rel=0.01)
+
+
+def test_injection_bit_one_unit_short(tmp_path):
+    injection_table(tmp_path, weights=(1, 2, 4, 7))
+    figures = dict(measure.inject(tmp_path))
+    assert figures["q_code15_pc"] == pytest.approx(14 * 0.0396, rel=0.01)
+    assert figures["bit_weight_error_pct"] == pytest.approx(-12.5, abs=0.5)
+
+
+def test_injection_pins_in_the_wrong_order(tmp_path):
+    # bit 3's pin now rises first, so its charge is read as the unit
+    injection_table(tmp_path, swap=True)
+    figures = dict(measure.inject(tmp_path))
+    assert figures["q_bit3_pc"] == pytest.approx(0.0396, rel=0.01)
+    assert figures["bit_weight_error_pct"] < -80
+
+
+def test_injection_without_the_full_code_fails(tmp_path):
+    injection_table(tmp_path, together=False)
+    with pytest.raises(MeasureError):
+        measure.inject(tmp_path)
+
+
+def test_injection_garbled_table_fails(tmp_path):
+    (tmp_path / "inject.txt").write_text("time i(vin) v(p0)\n0 1e-6 0\n1e-9 x 0\n")
+    with pytest.raises(MeasureError):
+        measure.inject(tmp_path)
+
+
+# return through rf
+
+def return_tables(path, small=0.06, large=0.6, slope=6e3, tau=10e-6, resistance=2e7):
+    rows = []
+    for index in range(int(610e-6 / 50e-9) + 1):
+        t = index * 50e-9
+        out = 0.95
+        if 10e-6 <= t < 110e-6:
+            out -= small * math.exp(-(t - 10e-6) / tau)
+        elif t >= 110e-6:
+            out -= max(0.0, large - slope * (t - 110e-6))
+        rows.append((t, out, 0.95))
+    write_table(path / "rfreturn.txt", ["time", "v(out)", "v(in)"], rows)
+    sweep = [(index * 0.05e-9, 0.95 - index * 0.05e-9 * resistance, 0.95) for index in range(401)]
+    write_table(path / "rfleak.txt", ["i-sweep", "v(out)", "v(in)"], sweep)
+
+
+def test_return_times_and_leak_limit(tmp_path):
+    return_tables(tmp_path)
+    figures = dict(measure.rfreturn(tmp_path))
+    assert figures["return_0p06_us"] == pytest.approx(10 * math.log(6), rel=0.01)
+    assert figures["return_0p6_us"] == pytest.approx(0.59 / 6e3 * 1e6, rel=0.01)
+    assert figures["leak_limit_na"] == pytest.approx(5, rel=0.01)
+    assert figures["rate_limit_khz"] == pytest.approx(5e-9 / 0.6e-12 * 1e-3, rel=0.01)
+
+
+def test_return_at_half_the_current_takes_twice_as_long(tmp_path):
+    return_tables(tmp_path, slope=3e3, resistance=4e7)
+    figures = dict(measure.rfreturn(tmp_path))
+    assert figures["return_0p6_us"] == pytest.approx(0.59 / 3e3 * 1e6, rel=0.01)
+    assert figures["leak_limit_na"] == pytest.approx(2.5, rel=0.01)
+
+
+def test_return_of_a_step_of_the_wrong_sign_fails(tmp_path):
+    return_tables(tmp_path, small=-0.06)
+    with pytest.raises(MeasureError):
+        measure.rfreturn(tmp_path)
+
+
+def test_return_that_never_settles_fails(tmp_path):
+    return_tables(tmp_path, slope=5e2)
+    with pytest.raises(MeasureError):
+        measure.rfreturn(tmp_path)
+
+
+def test_return_without_the_sweep_fails(tmp_path):
+    return_tables(tmp_path)
+    (tmp_path / "rfleak.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.rfreturn(tmp_path)

@@ -16,7 +16,7 @@ T {10 ua mirror to the buffer} 1290 -570 0 0 0.2 0.2 {}
 T {cascode of the buffer bias} 1290 -450 0 0 0.2 0.2 {}
 T {vcm divider, 0.535 of vdd, 22 ua} 1610 -450 0 0 0.2 0.2 {}
 T {vcm divider, lower leg} 1610 -210 0 0 0.2 0.2 {}
-T {rf replica, 20 copies of the rf device} 1910 -450 0 0 0.2 0.2 {}
+T {rf replica, 20 separate copies of the rf device, each its own mismatch draw} 1910 -450 0 0 0.2 0.2 {}
 T {100 na replica sink, sets rf near 10 mohm
 l=20 stalls the zero-supply op at ss} 1910 -90 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -570 0 0 0.2 0.2 {}
@@ -228,11 +228,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 -120 0 0 {name=CVCM model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -480 0 0 {name=MPRF
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -480 0 0 {name=MPRF[19:0]
 L=2
 W=2
 nf=1
-mult=20
+mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }

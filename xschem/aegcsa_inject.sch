@@ -9,7 +9,7 @@ T {first inverter of bit 0} 330 110 0 0 0.2 0.2 {}
 T {one finger, l=2.5, lvt since pfet_01v8
 is too weak at long l and 1.71 v} 670 -50 0 0 0.2 0.2 {}
 T {one finger, l=2.5 for 2 to 5 ns edges} 670 110 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 975 -120 0 0 0.2 0.2 {}
+T {22 ff unit at tt (3.17 um square), own mismatch draw} 975 -120 0 0 0.2 0.2 {}
 T {estimated wire load, removed once drawn} 1155 52 0 0 0.2 0.2 {}
 T {first inverter of bit 1} 330 310 0 0 0.2 0.2 {}
 T {first inverter of bit 1} 330 470 0 0 0.2 0.2 {}
@@ -31,8 +31,8 @@ T {22 ff unit, own mismatch draw} 1515 600 0 0 0.2 0.2 {}
 T {estimated wire load, removed once drawn} 1695 772 0 0 0.2 0.2 {}
 T {first inverter of bit 3} 330 1030 0 0 0.2 0.2 {}
 T {first inverter of bit 3} 330 1190 0 0 0.2 0.2 {}
-T {8 fingers, l=2.5, lvt since pfet_01v8
-is too weak at long l and 1.71 v} 670 1030 0 0 0.2 0.2 {}
+T {two of bit 2's pull-up, because the kit's
+w=6.72 nf=8 lvt bin has a negative mobility at ff} 670 1030 0 0 0.2 0.2 {}
 T {8 fingers, l=2.5 for 2 to 5 ns edges} 670 1190 0 0 0.2 0.2 {}
 T {22 ff unit, own mismatch draw} 975 960 0 0 0.2 0.2 {}
 T {22 ff unit, own mismatch draw} 1155 960 0 0 0.2 0.2 {}
@@ -187,7 +187,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -30 0 0 {name=C0_0 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -30 0 0 {name=C0_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1140 30 0 0 {name=CW0 value=5f m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 300 440 0 0 {name=MA1N
 L=0.15
@@ -221,8 +221,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 330 0 0 {name=C1_0 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 330 0 0 {name=C1_1 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 330 0 0 {name=C1_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 330 0 0 {name=C1_1 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1320 390 0 0 {name=CW1 value=10f m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MA2N
 L=0.15
@@ -256,10 +256,10 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 690 0 0 {name=C2_0 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 690 0 0 {name=C2_1 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 690 0 0 {name=C2_2 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 690 0 0 {name=C2_3 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 690 0 0 {name=C2_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 690 0 0 {name=C2_1 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 690 0 0 {name=C2_2 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 690 0 0 {name=C2_3 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
 C {devices/capa.sym} 1680 750 0 0 {name=CW2 value=20f m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1160 0 0 {name=MA3N
 L=0.15
@@ -285,22 +285,22 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1000 0 0 {name=MD3P
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1000 0 0 {name=MD3P[1:0]
 L=2.5
-W=6.72
-nf=8
+W=3.36
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1050 0 0 {name=C3_0 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1050 0 0 {name=C3_1 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1050 0 0 {name=C3_2 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1050 0 0 {name=C3_3 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1050 0 0 {name=C3_4 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 1050 0 0 {name=C3_5 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1050 0 0 {name=C3_6 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1050 0 0 {name=C3_7 model=cap_mim_m3_1 W=3.02 L=3.02 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1050 0 0 {name=C3_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1050 0 0 {name=C3_1 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1050 0 0 {name=C3_2 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1050 0 0 {name=C3_3 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1050 0 0 {name=C3_4 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 1050 0 0 {name=C3_5 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1050 0 0 {name=C3_6 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1050 0 0 {name=C3_7 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
 C {devices/capa.sym} 2400 1110 0 0 {name=CW3 value=40f m=1}
 C {devices/capa.sym} 2700 560 0 0 {name=CW4 value=30f m=1}
 C {devices/iopin.sym} 120 -160 0 1 {name=p1 lab=VDD}
