@@ -77,3 +77,65 @@ severity, the fix and the bench or figure that covers it. Figures named below ar
      - The loop bench breaks the buffer loop in both modes and prints ``pm_buffer_deg`` for each, so the
        row holds both.
      - loop ``pm_buffer_deg`` (twice), ``pm_buffer_on_deg``, ``pm_buffer_off_deg``
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run at every corner and its waveforms read, and the plan for layout was read against it
+by a reviewer who had no part in it. These cases were fixed before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The injection unit of 3.02 um square is 20.2 fF at tt, so code 15 injected about 0.546 pC against
+       0.59 pC, while the schematic called it 22 fF.
+     - serious
+     - The unit is 3.17 um square, 22.0 fF at tt by the kit's area model with its edge bias.
+     - inject ``q_code15_pc`` (row inject_charge, 0.59 pC within 3 % at tt) and ``bit_weight_error_pct``
+   * - 12
+     - Rf returns a full-scale step at its current limit of a few nA, so the channel's rate is set there, and
+       no bench measured it.
+     - moderate
+     - The return after 0.06 and 0.6 pC and the largest mean detector current are measured at every corner
+       and stated in the datasheet.
+     - rfreturn ``return_0p06_us``, ``return_0p6_us``, ``leak_limit_na`` and ``rate_limit_khz``
+   * - 13
+     - The schematic's gain margins were 3.2 % (ss_hot) and 2.4 % (ff_cold), and every femtofarad that the
+       drawn amplifier and feedback add between IN and OUT lowers the ss figure.
+     - serious
+     - Cf is one plate, drawn so that the extracted IN to OUT capacitance, Magic's coupling between the MIM's
+       own terminals included, is the first cut's 0.917 pF. The schematic's MIM is smaller by that coupling.
+     - rows gain_tt, gain and gain_mismatch on the extracted feedback; feedback ``cf_ratio``
+   * - 14
+     - Rf's replica was one instance with m=20, and copies made with m share one mismatch draw, so the
+       mismatch runs showed no averaging in the replica.
+     - moderate
+     - The replica is 20 separate devices.
+     - gain_mismatch and testmode_mismatch
+   * - 15
+     - A feedback row of 0.917 pF within 0.5 % would fail at three corners by design, because the MIM corners
+       move Cf by about 12 %.
+     - moderate
+     - The feedback's own row is its extracted capacitance over a kit MIM of 21.25 um square in the same
+       deck, within 1 % at every corner, because Magic's coupling does not follow the MIM corners.
+     - analog configuration of aegcsa_feedback, row cf_ratio
+   * - 16
+     - The toggle window closed at 19.9 us against an 18.4 us settle (ss_hot) and a 100 us row, and the
+       start-up run ended at 4 ms against 3.8 ms and a 10 ms row, so a slower circuit would have failed as a
+       measurement error.
+     - moderate
+     - Each pulse of the toggle bench comes 105 us after its change of BUF_EN, and the start-up run lasts
+       10.5 ms.
+     - toggle ``settle_us`` and startup ``ready_ms`` at ss_hot
+   * - 17
+     - The buffer's input devices were nf=3, and an odd finger count has no common centroid.
+     - moderate
+     - The input devices are re-fingered to an even count before drawing, and mismatch is run again.
+     - lvs of aegcsa_buffer; gain_mismatch
