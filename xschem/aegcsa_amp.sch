@@ -17,12 +17,8 @@ cf and cc above 80 v/us} 1390 -10 0 0 0.2 0.2 {}
 T {nulling resistor,
 lhp zero near 60 mhz} 1190 -210 0 0 0.2 0.2 {}
 T {miller capacitor, 1.4 pf} 1175 -105 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 1735 -98 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2015 -98 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2295 -98 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2575 -98 0 0 0.2 0.2 {}
 N 60 -520 1380 -520 {lab=VDD}
-N 60 60 2560 60 {lab=VSS}
+N 60 60 1380 60 {lab=VSS}
 N 100 -120 220 -120 {lab=IB}
 N 220 -120 220 -70 {lab=IB}
 N 180 -40 160 -40 {lab=IB}
@@ -65,14 +61,6 @@ N 1380 -220 1560 -220 {lab=OUT}
 N 1380 -10 1380 60 {lab=VSS}
 N 1380 -40 1420 -40 {lab=VSS}
 N 1340 -40 1300 -40 {lab=IB}
-N 1720 -150 1720 -180 {lab=X}
-N 1720 -90 1720 60 {lab=VSS}
-N 2000 -150 2000 -180 {lab=Y}
-N 2000 -90 2000 60 {lab=VSS}
-N 2280 -150 2280 -180 {lab=TAIL}
-N 2280 -90 2280 60 {lab=VSS}
-N 2560 -150 2560 -180 {lab=OUT}
-N 2560 -90 2560 60 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MB
 L=0.5
 W=2
@@ -144,10 +132,6 @@ spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -140 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/capa.sym} 1720 -120 0 0 {name=CW1 value=5f m=1}
-C {devices/capa.sym} 2000 -120 0 0 {name=CW2 value=5f m=1}
-C {devices/capa.sym} 2280 -120 0 0 {name=CW3 value=5f m=1}
-C {devices/capa.sym} 2560 -120 0 0 {name=CW4 value=20f m=1}
 C {devices/iopin.sym} 60 -520 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 60 60 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 100 -120 0 0 {name=p3 lab=IB}
@@ -170,7 +154,3 @@ C {devices/lab_pin.sym} 1220 -240 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 1420 -420 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1420 -40 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1300 -40 0 0 {name=l16 lab=IB}
-C {devices/lab_pin.sym} 1720 -180 0 0 {name=l17 lab=X}
-C {devices/lab_pin.sym} 2000 -180 0 0 {name=l18 lab=Y}
-C {devices/lab_pin.sym} 2280 -180 0 0 {name=l19 lab=TAIL}
-C {devices/lab_pin.sym} 2560 -180 0 0 {name=l20 lab=OUT}
