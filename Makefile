@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim layout pulse crossings signoff check test clean
+.PHONY: all tools netlists cosim layout layout-plots pulse crossings signoff check test clean
 
 all: tools netlists cosim layout
 
@@ -41,6 +41,13 @@ build/layout/%.mag: layout/%.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
+
+# pictures of the drawn blocks for the documents, from the gds that signoff's
+# extraction writes
+layout-plots: layout
+	for cell in $(notdir $(LAYOUTS:.mag=)); do \
+		signoff extract signoff/$$cell.toml $$cell -j 2 && \
+		python3 doc/plots/layout_png.py build/extracted/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # sequencer for d_cosim
 # vlnggen exits 0 even when verilator fails, so the library is checked after it.

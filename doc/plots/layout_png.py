@@ -30,7 +30,7 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
 
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     ratio = box.height() / box.width() if box.width() > 0 else 1.0
     view.save_image(target, PIXELS, max(120, int(PIXELS * ratio)))
     return 0
