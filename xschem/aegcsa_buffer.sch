@@ -9,7 +9,10 @@ T {en to enb inverter} 230 -170 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -310 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -170 0 0 0.2 0.2 {}
 T {local diode for the 10 ua bias} 790 -130 0 0 0.2 0.2 {}
-T {enabled pair, 270 ua each, gm near 2.8 ms} 1030 -270 0 0 0.2 0.2 {}
+T {enabled pair, 270 ua each, gm near 2.8 ms
+nf=4 rather than 6, so that each device is
+two 2-finger units of an abba row with the
+drain inside each unit, which keeps x and far small} 1030 -270 0 0 0.2 0.2 {}
 T {enabled pair, fb side} 1390 -270 0 0 0.2 0.2 {}
 T {disabled pair, fb side} 1750 -270 0 0 0.2 0.2 {}
 T {disabled pair, far holds vcm
@@ -23,12 +26,8 @@ to one pair} 1210 -10 0 0 0.2 0.2 {}
 T {tail switch, steers the current
 to one pair} 1930 -10 0 0 0.2 0.2 {}
 T {feed-forward from in to far, 0.2 pf} 2495 -262 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2815 -95 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 3095 -95 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 3375 -95 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 3655 -95 0 0 0.2 0.2 {}
 N 60 -700 1620 -700 {lab=VDD}
-N 60 60 3640 60 {lab=VSS}
+N 60 60 1920 60 {lab=VSS}
 N 80 -270 140 -270 {lab=EN}
 N 180 -340 140 -340 {lab=EN}
 N 140 -340 140 -200 {lab=EN}
@@ -101,14 +100,6 @@ N 1620 -530 1620 -480 {lab=FAR}
 N 2480 -330 2480 -360 {lab=IN}
 N 2480 -270 2480 -200 {lab=FAR}
 N 2480 -200 2620 -200 {lab=FAR}
-N 2800 -150 2800 -180 {lab=X}
-N 2800 -90 2800 60 {lab=VSS}
-N 3080 -150 3080 -180 {lab=FAR}
-N 3080 -90 3080 60 {lab=VSS}
-N 3360 -150 3360 -180 {lab=SA}
-N 3360 -90 3360 60 {lab=VSS}
-N 3640 -150 3640 -180 {lab=SB}
-N 3640 -90 3640 60 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -160 0 0 {name=MB
 L=0.5
 W=2
@@ -152,7 +143,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=M1A
 L=0.5
 W=30
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -160,7 +151,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -300 0 0 {name=M2A
 L=0.5
 W=30
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -168,7 +159,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -300 0 0 {name=M1B
 L=0.5
 W=30
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -176,7 +167,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 -300 0 0 {name=M2B
 L=0.5
 W=30
-nf=3
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -230,10 +221,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2480 -300 0 0 {name=CA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/capa.sym} 2800 -120 0 0 {name=CW1 value=10f m=1}
-C {devices/capa.sym} 3080 -120 0 0 {name=CW2 value=30f m=1}
-C {devices/capa.sym} 3360 -120 0 0 {name=CW3 value=5f m=1}
-C {devices/capa.sym} 3640 -120 0 0 {name=CW4 value=5f m=1}
 C {devices/iopin.sym} 60 -700 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 60 60 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 700 -300 0 0 {name=p3 lab=IB}
@@ -275,7 +262,3 @@ C {devices/lab_pin.sym} 1400 -560 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 1660 -560 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1620 -480 0 1 {name=l32 lab=FAR}
 C {devices/lab_pin.sym} 2480 -360 0 0 {name=l33 lab=IN}
-C {devices/lab_pin.sym} 2800 -180 0 0 {name=l34 lab=X}
-C {devices/lab_pin.sym} 3080 -180 0 0 {name=l35 lab=FAR}
-C {devices/lab_pin.sym} 3360 -180 0 0 {name=l36 lab=SA}
-C {devices/lab_pin.sym} 3640 -180 0 0 {name=l37 lab=SB}
