@@ -5,7 +5,7 @@ load aegcsa_amp -force
 catch {cellname delete (UNNAMED)}
 
 # miller capacitor CC, side of the square plate in um, the same as W and L in the schematic
-set miller_cap_side 26
+set miller_cap_side 25.4
 
 proc paint_um {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um

@@ -16,7 +16,7 @@ T {sink, 60 units, slews 2 pf,
 cf and cc above 80 v/us} 1390 -10 0 0 0.2 0.2 {}
 T {nulling resistor,
 lhp zero near 60 mhz} 1190 -210 0 0 0.2 0.2 {}
-T {miller capacitor, 1.4 pf} 1175 -105 0 0 0.2 0.2 {}
+T {miller capacitor, 1.31 pf drawn, 1.37 pf with the 61 ff that extraction adds between its plates} 1175 -105 0 0 0.2 0.2 {}
 N 60 -520 1380 -520 {lab=VDD}
 N 60 60 1380 60 {lab=VSS}
 N 100 -120 220 -120 {lab=IB}
@@ -131,7 +131,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -140 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -140 0 0 {name=CC model=cap_mim_m3_1 W=25.4 L=25.4 MF=1 spiceprefix=X}
 C {devices/iopin.sym} 60 -520 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 60 60 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 100 -120 0 0 {name=p3 lab=IB}
