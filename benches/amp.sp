@@ -1,10 +1,10 @@
-* aegcsa_amp open-loop gain, channel loads, 10 uA bias
+* aegcsa_amp open-loop gain, channel loads, 7 uA bias
 
 .param vcm=0.95
 
-* supplies and bias
+* supplies and bias, 7 uA as the bias block delivers
 vdd VDD 0 {vdd}
-ib VDD IB 10u
+ib VDD IB 7u
 
 * amplifier and its loads in the channel
 xdut VDD 0 IB INP INN OUT aegcsa_amp
