@@ -137,5 +137,6 @@ by a reviewer who had no part in it. These cases were fixed before the core was 
    * - 17
      - The buffer's input devices were nf=3, and an odd finger count has no common centroid.
      - moderate
-     - The input devices are re-fingered to an even count before drawing, and mismatch is run again.
+     - The input devices are nf=4 with the same W and L, each drawn as two 2-finger units of an ABBA row, and
+       the mismatch runs were repeated on the re-fingered schematic before drawing.
      - lvs of aegcsa_buffer; gain_mismatch
