@@ -4,13 +4,13 @@ aegcsa is one channel of a charge-sensitive preamplifier for a scintillator or s
 hard IP on the SKY130 1.8 V devices for a supply of 1.71 to 1.89 V and -40 to 85 C. A unity-gain buffer copies the
 amplifier input onto the detector's far electrode, so the 10 pF detector seen by the amplifier shrinks by one minus
 the buffer gain. This bootstrapping follows *Integrated Circuit Design for Radiation Sensing and Hardening*
-(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11 ns at 10 pF where the plain amplifier takes 43 ns
-(pulse bench at tt, schematic). A 4-bit injection array and a SystemVerilog sequencer give the production tester
+(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11.4 ns at 10 pF where the plain amplifier takes 43 ns
+(pulse bench at tt, amplifier, buffer and feedback extracted). A 4-bit injection array and a SystemVerilog sequencer give the production tester
 a charge-injection test mode.
 
 ```
                                   aegcsa_channel
-                           +--- aegcsa_feedback: Cf 0.93 pF || Rf 10 MOhm ---+
+                           +-- aegcsa_feedback: Cf 0.917 pF || Rf 10 MOhm --+
    detector (bench)        |                                                  |
   F --+-- 10 pF --+        |                                                  |
       +-- I(t) -->+-- IN --+--> [-] aegcsa_amp -------------------------------+-- OUT --- 2 pF
@@ -25,41 +25,100 @@ a charge-injection test mode.
 ```
 
 Charge pushed into IN steps OUT down by about 1 mV/fC. Only 100/110 of the detector charge reaches Cf, because the
-rest stays on the detector in series with its coupling capacitor, so Cf is drawn at 0.93 pF instead of 1 pF.
+rest stays on the detector in series with its coupling capacitor, so Cf is 0.917 pF instead of 1 pF. Cf is one MIM
+plate of 20.81 um square, 0.878 pF at tt, and extraction adds 39 fF between its own terminals, so the drawn
+feedback block extracts at 0.917 pF.
 
 ## Results
 
-Every figure below is from the schematic netlists of the five leaf cells (no layout is drawn yet), as printed by
-`signoff run signoff/aegcsa.toml`. The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
+Every figure below is from `signoff run signoff/aegcsa.toml` as CI runs it, with the amplifier, buffer and feedback
+network drawn and extracted (capacitance only) and the bias and injection blocks as schematics. signoff labels such
+a mixed run "met on the schematic". The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
 ss_cold, ss_hot and ff_cold, with 20 mismatch samples of the pulse bench and 10 of the test-mode bench at tt.
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.988 to 0.989 | 0.878 (ss_hot), 1.122 (ff_cold) |
-| Rise time 10-90 %, 0.6 pC | 25 ns or less | 11.2 ns | 13.5 ns (ss_hot) |
-| Rise time, bootstrap on over off | 0.5 or less | 0.262 | 0.288 (ss_cold) |
-| ENC estimate, 10 kHz to 100 MHz | 8000 e or less | 2791 e | 3166 e (ss_hot) |
-| Phase margin, csa loop, bootstrap on | 50 deg or more | 111 deg | 102 deg (ss_cold) |
-| Phase margin, csa loop, bootstrap off | 50 deg or more | 101 deg | 100 deg (ff_cold) |
-| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 and 97 deg | 92 deg (ff_cold) |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.18 % | 0.42 % (ff_cold) |
+| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.987 to 0.988 | 0.880 (ss_cold), 1.115 (ff_cold) |
+| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.985 to 0.989 | |
+| Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.4 ns | 13.7 ns (ss_hot) |
+| Rise time, bootstrap on over off | 0.5 or less | 0.266 | 0.291 (ss_cold) |
+| ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2796 e | 3164 e (ss_hot) |
+| Phase margin, csa loop, bootstrap on | 50 deg or more | 110 deg | 104 deg (ss_cold) |
+| Phase margin, csa loop, bootstrap off | 50 deg or more | 101 deg | 99 deg (ff_cold) |
+| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 92 deg (ff_cold) |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.26 % | 0.59 % (ff_cold) |
+| Test-mode peak error with mismatch | within 5 % | 0.36 % | |
 | DONE after rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us |
-| Supply power, idle | 6 mW or less | 2.27 mW | |
-| Start-up to OUT within 10 mV of IN | 10 ms or less | 2.9 ms | 3.8 ms (ss_hot) |
+| Supply power, idle | 6 mW or less | 2.30 mW | |
+| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.0 ms | 3.8 ms (ss_hot) |
 
-The Verilog-A model, the sequencer's own bench and flow, and the layouts of the amplifier, buffer and feedback
-network are not built yet. They stand in `signoff/pending` with the rows that they serve, so the verdict is
-SIGNOFF OPEN.
+The project adds rows of its own, from the design review, at every corner unless stated.
+
+| Figure | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| Overshoot of the enabled loop at 0.06 pC | 2 % or less | 0.23 % | 0.36 % (ff_cold) |
+| One minus the buffer gain at the csa crossover | 5 % or less | 2.95 % | 3.43 % (ss_hot) |
+| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 39 mV (ss_hot) |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 19.0 us (ss_hot) |
+| Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.595 pC | |
+| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) |
+
+The row on the return was added after that CI run, and its figures come from
+`signoff sim signoff/aegcsa.toml rfreturn --corner CORNER` on the same netlists.
+
+### Rate limit
+
+Rf runs in weak inversion, so it is a 10 MOhm resistor only for small steps. A full-scale step returns at Rf's
+current limit of a few nA, and the near electrode is DC-coupled to IN, so the same limit bounds the detector's
+mean current. The table gives the time until OUT is back within 10 mV of its baseline, and the mean detector
+current at which OUT's quiescent level has dropped by 0.1 V, which leaves room below it for a 0.6 pC step (rfreturn
+bench, same netlists).
+
+| Corner | Return after 0.06 pC | Return after 0.6 pC | Largest mean current | Rate at 0.6 pC |
+|---|---|---|---|---|
+| tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz |
+| ss_cold | 17.7 us | 114 us | 4.5 nA | 7.5 kHz |
+| ss_hot | 21.5 us | 127 us | 4.1 nA | 6.9 kHz |
+| ff_cold | 13.2 us | 84 us | 5.9 nA | 9.8 kHz |
+
+### Drawn blocks
+
+The amplifier, buffer and feedback network are drawn by one Magic Tcl script each in layout/. Each has a
+configuration of kind analog in signoff/ that checks DRC (Magic's full rules and the kit's KLayout deck), LVS and
+one row on that block alone, at the same four corners. All three end SIGNOFF PASS in the CI run above.
+
+| Block | Area | Own row | tt | Worst (corner) |
+|---|---|---|---|---|
+| aegcsa_amp | 1465 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 180 MHz | 159 MHz (ss_hot) |
+| aegcsa_buffer | 1890 um2 | one minus the buffer gain at 10 MHz with the detector on FAR, 5 % or less | 4.19 % | 4.65 % (ss_hot) |
+| aegcsa_feedback | 679 um2 | extracted IN to OUT capacitance over a kit MIM of 21.25 um square, 0.99 to 1.01 | 1.0014 | 1.0073 (ff_cold) |
+
+The input pairs of the amplifier and of both halves of the buffer are common-centroid ABBA rows with a dummy at
+each end and a guard ring. The drawn core is 4034 um2 against a budget of 0.03 mm2. Pictures of the three
+layouts are in doc/ (aegcsa_amp_layout.png, aegcsa_buffer_layout.png, aegcsa_feedback_layout.png), made by
+`make layout-plots`.
+
+### Crossings
+
+Each block's shortest bench was also run at six crossings of the supply, temperature and passive ranges, outside
+CI (`make crossings`). No row of the specification missed there. The figures are in doc/crossings.md.
+
+### Open items
+
+The Verilog-A model, the sequencer's own bench and flow, and the planted faults that come with them are not built
+yet. They stand in `signoff/pending` with the rows that they serve, so the channel's verdict is SIGNOFF OPEN.
 
 ## Departures from the plan's budgets
 
 These budgets bind no row of the specification. Each is stated as built, with the run that gave it.
 
-- The csa loop gain at 1 kHz is 52.6 dB (loop bench, tt, schematic), against an amplifier gain budget of 70 dB.
-  By estimate, not by a run, the charge gain error that this leaves is below 0.5 %.
-- The amplifier draws about 0.66 mA and the buffer 0.54 mA, against 1.0 and 0.6 mA, and the enabled buffer pair
-  has a gm of 2.8 mS, against 3 mS. These come from an operating point of the channel at tt (schematic), run
-  outside the benches. The channel draws 2.27 mW (power bench, tt, schematic).
+- The csa loop gain at 1 kHz is 52.6 dB (loop bench, tt), against an amplifier gain budget of 70 dB. By
+  estimate, not by a run, the charge gain error that this leaves is below 0.5 %.
+- The bias block's mirrors deliver 6.7 uA to the amplifier and to the buffer from the 10 uA reference (operating
+  point of the channel at tt with the drawn blocks extracted, run outside the benches). The amplifier draws about
+  0.66 mA and the buffer 0.54 mA, against 1.0 and 0.6 mA (operating point of the schematic channel at tt, run
+  outside the benches), and the enabled buffer pair has a gm of 2.8 mS against 3 mS (buffer bench, tt,
+  extracted). The channel draws 2.30 mW (power bench, tt).
 - The sequencer has 19 flip-flops, against about 40, as counted by a Yosys synthesis run outside CI.
 
 ## Ports
@@ -76,12 +135,13 @@ These budgets bind no row of the specification. Each is stated as built, with th
 
 ## Use
 
-The project needs ngspice, xschem, Verilator, Python 3 and `signoff`, the sign-off command of this design flow.
+The project needs ngspice, xschem, Magic, Verilator, Python 3 and `signoff`, the sign-off command of this design flow.
 Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make pulse      # builds the netlists and the sequencer, then prints gain and rise time at tt
 make test       # tests of the measurement code, then signoff run on each configuration
+make crossings  # outside CI: every block's shortest bench at the crossing corners
 ```
 
 `make test` is what `.ci/run` calls. `signoff sim signoff/aegcsa.toml BENCH --corner CORNER` runs one bench at one
@@ -95,6 +155,8 @@ corner.
 | spice/ | aegcsa_channel, the top, written by hand |
 | benches/ | one ngspice deck a bench, and `measure.py`, which reads their waveforms and prints the figures |
 | rtl/ | aegcsa_sequencer and its co-simulation wrapper |
-| signoff/ | configuration, the copy of the locked limits, and the open items |
-| doc/ | design review, design notes |
-| tests/ | tests of `measure.py`, and their inputs in tests/cases/ |
+| layout/ | one Magic Tcl script a drawn block |
+| signoff/ | configurations of the channel and of each drawn block, the copy of the locked limits, and the open items |
+| crossings/ | configurations and corners of the crossing runs, and the script that reports them |
+| doc/ | design review, crossings, design notes, layout pictures and the script that makes them |
+| tests/ | tests of `measure.py`, their inputs in tests/cases/, and planted faults in tests/faults/ |
