@@ -192,7 +192,7 @@ def average(time, values, start, stop):
 
 def edge_charge(time, current, edge, before=0.3e-6, after=0.6e-6):
     """Charge carried by current over a window around one edge, less the steady
-    current that flows just before it (junction leakage at the hot corners)."""
+    current that flows just before it."""
     steady = average(time, current, edge - before, edge - 0.05e-6)
     return (average(time, current, edge - before, edge + after) - steady) * (before + after)
 
