@@ -3,18 +3,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/aegcsa_sequencer_cosim.so
 COSIM_SOURCES := rtl/aegcsa_sequencer.sv rtl/aegcsa_sequencer_cosim.v
+MODEL := build/model/aegcsa_channel.osdi
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/aegcsa_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim layout layout-plots pulse crossings signoff check test clean
+.PHONY: all tools netlists cosim model layout layout-plots pulse crossings signoff check test clean
 
-all: tools netlists cosim layout
+all: tools netlists cosim model layout
 
 # tools from outside the repository
 tools:
-	@for tool in ngspice xschem verilator magic signoff python3; do \
+	@for tool in ngspice xschem verilator magic openvaf signoff python3; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 	@mkdir -p $(HOME)/.xschem
@@ -61,6 +62,13 @@ $(COSIM): $(COSIM_SOURCES)
 
 build/cosim/aegcsa_sequencer_model.spice: $(COSIM)
 	printf '* written by make cosim\n.model sequencer d_cosim simulation="%s" delay=1n\n' $(CURDIR)/$(COSIM) > $@
+
+# verilog-a channel
+model: $(MODEL)
+
+$(MODEL): model/aegcsa_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # main job: pulse response at the typical corner
 pulse: all
