@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim model layout layout-plots pulse crossings signoff check test clean
+.PHONY: all tools netlists cosim model layout layout-plots datasheet-plots pulse crossings signoff check test clean
 
 all: tools netlists cosim model layout
 
@@ -49,6 +49,14 @@ layout-plots: layout
 	for cell in $(notdir $(LAYOUTS:.mag=)); do \
 		signoff extract signoff/$$cell.toml $$cell -j 2 && \
 		python3 doc/plots/layout_png.py build/extracted/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# datasheet curves at tt, outside ci
+datasheet-plots: all
+	rm -rf build/plots
+	signoff sim doc/plots/plots.toml pulse_family noise_spectrum --corner tt --samples 0 -j 2 --out build/plots/family
+	signoff sim signoff/aegcsa.toml loop --corner tt --samples 0 --out build/plots/loop
+	signoff sim signoff/aegcsa.toml testmode --corner tt --samples 0 --out build/plots/testmode
+	python3 doc/plots/datasheet_plots.py
 
 # sequencer for d_cosim
 # vlnggen exits 0 even when verilator fails, so the library is checked after it.

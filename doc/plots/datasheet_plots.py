@@ -1,0 +1,127 @@
+"""Datasheet curves from the tt runs that `make datasheet-plots` leaves in build/plots.
+
+Every curve is the channel with the amp, buffer and feedback extracted from their
+layouts (capacitance only) and bias and injection as schematics, at tt.
+"""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import measure
+
+RUNS = Path("build/plots")
+SOURCE = "extracted amp, buffer and feedback; tt"
+
+
+def finish(figure, path, made_by):
+    figure.text(0.01, 0.01, f"{SOURCE}; made by {made_by}", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def pulse(folder, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for mode, style in ((1, "-"), (0, "--")):
+        for charge, colour in (("0p06", "C0"), ("0p2", "C1"), ("0p6", "C2")):
+            table = measure.read_table(folder / f"pulse_{charge}_{mode}.txt")
+            label = f"{charge.replace('p', '.')} pC, bootstrap {'on' if mode else 'off'}"
+            axes.plot([t * 1e9 for t in table["time"]], table["v(out)"], style, color=colour, label=label)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("OUT (V)")
+    axes.set_title("Pulse response, 10 pF detector, 2 ns current pulse at 20 ns")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    finish(figure, path, "make datasheet-plots (doc/plots/pulse_family.sp)")
+
+
+def loops(folder, path):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    for name, label in (("csa_on", "CSA, bootstrap on"), ("csa_off", "CSA, bootstrap off"), ("buffer_on", "buffer")):
+        voltage = measure.read_table(folder / f"loop_{name}_voltage.txt")
+        current = measure.read_table(folder / f"loop_{name}_current.txt")
+        gain = measure.loop_gain(voltage["driver"], voltage["load"], current["through"])
+        frequency = voltage["frequency"]
+        phases = measure.unwrapped_phase(gain)
+        phases = [value - 360 * round(phases[0] / 360) for value in phases]
+        magnitude.semilogx(frequency, [20 * measure.math.log10(abs(value)) for value in gain], label=label)
+        phase.semilogx(frequency, phases, label=label)
+    magnitude.axhline(0, color="0.5", lw=0.8)
+    phase.axhline(-180, color="0.5", lw=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.set_title("Loop gains, broken at the amplifier output and at FAR")
+    magnitude.legend(fontsize=7)
+    for axes in (magnitude, phase):
+        axes.grid(alpha=0.3, which="both")
+    finish(figure, path, "make datasheet-plots (benches/loop.sp)")
+
+
+def noise(folder, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for mode in (1, 0):
+        table = measure.read_table(folder / f"noise_spectrum_{mode}.txt")
+        density = [value * 1e9 for value in table["onoise_spectrum"]]
+        axes.loglog(table["frequency"], density, label=f"bootstrap {'on' if mode else 'off'}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/rtHz)")
+    axes.set_title("Output noise density at OUT")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    finish(figure, path, "make datasheet-plots (doc/plots/noise_spectrum.sp)")
+
+
+def testmode(folder, path):
+    table = measure.read_table(folder / "testmode.txt")
+    time = [t * 1e6 for t in table["time"]]
+    figure, (logic, out) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, gridspec_kw={"height_ratios": [1, 2]})
+    logic.plot(time, table["v(test_pin)"], label="TEST_EN")
+    logic.plot(time, table["v(inj0)"], label="INJ[0]")
+    logic.plot(time, table["v(done)"], label="DONE")
+    logic.set_ylabel("V")
+    logic.legend(fontsize=7, ncol=3, loc="upper left")
+    out.plot(time, table["v(out)"], color="C3")
+    out.set_ylabel("OUT (V)")
+    out.set_xlabel("time (us)")
+    logic.set_title("Test sequence, codes 1 to 15 from the co-simulated sequencer")
+    for axes in (logic, out):
+        axes.grid(alpha=0.3)
+    finish(figure, path, "make datasheet-plots (benches/testmode.sp)")
+
+
+def detector(records, path):
+    rows = list(csv.DictReader(line for line in records.read_text().split("\n") if line and not line.startswith("#")))
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for mode, colour in (("on", "C0"), ("off", "C1")):
+        model = [row for row in rows if row["bootstrap"] == mode and row["source"] == "model"]
+        points = [row for row in rows if row["bootstrap"] == mode and row["source"] != "model"]
+        axes.plot([float(row["cdet_pf"]) for row in model], [float(row["rise_ns"]) for row in model],
+                  color=colour, label=f"model, bootstrap {mode}")
+        axes.plot([float(row["cdet_pf"]) for row in points], [float(row["rise_ns"]) for row in points], "o",
+                  color=colour, label=f"transistors, bootstrap {mode}")
+    axes.axhline(25, color="0.5", lw=0.8)
+    axes.set_xlabel("detector capacitance (pF)")
+    axes.set_ylabel("rise 10-90 % (ns)")
+    axes.set_title("Rise time against detector capacitance, 0.6 pC")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    finish(figure, path, f"make datasheet-plots ({records})")
+
+
+def main():
+    pulse(RUNS / "family/spec/pulse_family/tt", Path("doc/datasheet_pulse.png"))
+    noise(RUNS / "family/spec/noise_spectrum/tt", Path("doc/datasheet_noise.png"))
+    loops(RUNS / "loop/spec/loop/tt", Path("doc/datasheet_loops.png"))
+    testmode(RUNS / "testmode/spec/testmode/tt", Path("doc/datasheet_testmode.png"))
+
+
+if __name__ == "__main__":
+    main()
