@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim model layout layout-plots pulse crossings signoff check test clean
+.PHONY: all tools netlists cosim model layout layout-plots pulse flow crossings signoff check test clean
 
 all: tools netlists cosim model layout
 
@@ -73,6 +73,10 @@ $(MODEL): model/aegcsa_channel.va
 # main job: pulse response at the typical corner
 pulse: all
 	signoff sim signoff/aegcsa.toml pulse --corner tt --samples 0
+
+# sequencer through the stock openroad flow, run in build/flow
+flow:
+	python3 flow/run.py
 
 # crossings of the supply, temperature and passive ranges, outside ci; each
 # block's shortest bench at every crossing corner, logged in build/crossings
