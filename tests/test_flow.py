@@ -1,16 +1,17 @@
+import importlib.util
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "flow"))
-
-import run as flow  # noqa: E402
-from run import FlowError  # noqa: E402
-
 CASES = ROOT / "tests" / "cases"
+
+# loaded by path, because a module named run is too common to share sys.path
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+FlowError = flow.FlowError
 
 
 def finished_run(folder, slow, fast, check=""):
