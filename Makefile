@@ -53,7 +53,9 @@ layout-plots: layout
 # datasheet curves at tt, outside ci
 datasheet-plots: all
 	rm -rf build/plots
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	signoff sim doc/plots/plots.toml pulse_family noise_spectrum --corner tt --samples 0 -j 2 --out build/plots/family
+	signoff sim doc/plots/plots.toml far_stray --corner tt --samples 0 --out build/plots/stray
 	signoff sim signoff/aegcsa.toml loop --corner tt --samples 0 --out build/plots/loop
 	signoff sim signoff/aegcsa.toml testmode --corner tt --samples 0 --out build/plots/testmode
 	python3 doc/plots/datasheet_plots.py

@@ -116,11 +116,36 @@ def detector(records, path):
     finish(figure, path, f"make datasheet-plots ({records})")
 
 
+def far_stray(folder, path):
+    lines = [
+        "<!-- written by make datasheet-plots (doc/plots/datasheet_plots.py) from doc/plots/far_stray.sp; "
+        f"{SOURCE} -->",
+        "",
+        "| Stray at FAR | Rise 10-90 % | Peak step | Settled step | Overshoot |",
+        "|---|---|---|---|---|",
+    ]
+    for stray, label in (("1f", "none"), ("2p", "2 pF"), ("5p", "5 pF"), ("10p", "10 pF"), ("20p", "20 pF")):
+        table = measure.read_table(folder / f"far_stray_{stray}.txt")
+        time, out = table["time"], table["v(out)"]
+        step = measure.step_response(time, out, 20e-9, 300e-9)
+        # rf pulls OUT back by a few mV in 300 ns, so the settled level at the peak comes
+        # from a straight line through 200 ns and 299 ns, as in the loop bench
+        peak_time = time[out.index(step["extreme"])]
+        middle, late = measure.value_at(time, out, 200e-9), measure.value_at(time, out, 299e-9)
+        settled = abs(middle - (late - middle) * (200e-9 - peak_time) / 99e-9 - step["base"])
+        overshoot = 100 * (step["amplitude"] - settled) / settled
+        lines.append(f"| {label} | {step['rise'] * 1e9:.1f} ns | {step['amplitude'] * 1e3:.0f} mV "
+                     f"| {settled * 1e3:.0f} mV | {overshoot:.1f} % |")
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     pulse(RUNS / "family/spec/pulse_family/tt", Path("doc/datasheet_pulse.png"))
     noise(RUNS / "family/spec/noise_spectrum/tt", Path("doc/datasheet_noise.png"))
     loops(RUNS / "loop/spec/loop/tt", Path("doc/datasheet_loops.png"))
     testmode(RUNS / "testmode/spec/testmode/tt", Path("doc/datasheet_testmode.png"))
+    far_stray(RUNS / "stray/spec/far_stray/tt", Path("doc/records/far_stray.md"))
 
 
 if __name__ == "__main__":
