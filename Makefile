@@ -4,18 +4,20 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/aegcsa_sequencer_cosim.so
 COSIM_SOURCES := rtl/aegcsa_sequencer.sv rtl/aegcsa_sequencer_cosim.v
 MODEL := build/model/aegcsa_channel.osdi
+CYCLE_BENCH := build/tb/verilator/Vaegcsa_sequencer_tb
+RESET_TEST := build/tb/aegcsa_sequencer_reset.vvp
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/aegcsa_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim model layout layout-plots pulse crossings signoff check test clean
+.PHONY: all tools netlists cosim model tb layout layout-plots pulse crossings signoff check test clean
 
-all: tools netlists cosim model layout
+all: tools netlists cosim model tb layout
 
 # tools from outside the repository
 tools:
-	@for tool in ngspice xschem verilator magic openvaf signoff python3; do \
+	@for tool in ngspice xschem verilator iverilog vvp magic openvaf signoff python3; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 	@mkdir -p $(HOME)/.xschem
@@ -69,6 +71,21 @@ model: $(MODEL)
 $(MODEL): model/aegcsa_channel.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# sequencer testbenches, cycle bench in verilator and reset test in icarus
+tb: $(CYCLE_BENCH) $(RESET_TEST)
+
+$(CYCLE_BENCH): rtl/aegcsa_sequencer.sv tb/aegcsa_sequencer_tb.sv
+	rm -rf build/tb/verilator
+	mkdir -p build/tb
+	verilator --binary --timing -j 2 --timescale 1ns/1ps --top-module aegcsa_sequencer_tb \
+		-Mdir build/tb/verilator $^ </dev/null
+	test -x $@
+
+# the rtl has no delays, so its missing time unit is harmless
+$(RESET_TEST): rtl/aegcsa_sequencer.sv tb/aegcsa_sequencer_reset_tb.sv
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -Wno-timescale -s aegcsa_sequencer_reset_tb -o $@ $^
 
 # main job: pulse response at the typical corner
 pulse: all
