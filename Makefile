@@ -17,7 +17,7 @@ all: tools netlists cosim model tb layout
 
 # tools from outside the repository
 tools:
-	@for tool in ngspice xschem verilator iverilog vvp magic openvaf signoff python3; do \
+	@for tool in ngspice xschem verilator iverilog vvp magic openvaf openroad signoff python3; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 	@mkdir -p $(HOME)/.xschem
