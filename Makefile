@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim model layout layout-plots pulse crossings signoff check test clean
+.PHONY: all tools netlists cosim model model-defaults model-linearity model-cdet layout layout-plots pulse crossings signoff check test clean
 
 all: tools netlists cosim model layout
 
@@ -66,9 +66,23 @@ build/cosim/aegcsa_sequencer_model.spice: $(COSIM)
 # verilog-a channel
 model: $(MODEL)
 
-$(MODEL): model/aegcsa_channel.va
+$(MODEL): model/aegcsa_channel.va model/aegcsa_channel_defaults.vams
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# the model's default parameters, from the model bench's block runs at tt
+model-defaults: all
+	rm -rf build/model/fit
+	signoff sim signoff/aegcsa.toml model --corner tt --samples 0 --out build/model/fit
+	cp build/model/fit/spec/model/tt/aegcsa_channel_defaults.vams model/
+	$(MAKE) model
+
+# records of the model outside ci, each with transistor points beside it where asked
+model-linearity model-cdet: model-%: all
+	@mkdir -p doc/records
+	rm -rf build/model/$*
+	signoff sim model/records.toml $* --corner tt --samples 0 --out build/model/$*
+	cp build/model/$*/spec/$*/tt/model_$*.csv doc/records/
 
 # main job: pulse response at the typical corner
 pulse: all

@@ -4,46 +4,68 @@
 module aegcsa_channel_model(vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3);
   inout vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3;
   electrical vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3;
-  electrical x;
+  electrical first, second, third;
 
-  parameter real vcm = 0.95;
-  parameter real gm1 = 1m;
-  parameter real ro1 = 100k;
-  parameter real c1 = 0.2p;
-  parameter real cc = 1.5p;
-  parameter real gm2 = 5m;
-  parameter real ro2 = 20k;
-  parameter real c2 = 0.5p;
-  parameter real cf = 0.917p;
-  parameter real rf = 10M;
-  parameter real ilim = 4n;
-  parameter real cin = 0.6p;
-  parameter real gmb = 3m;
-  parameter real gob = 30u;
-  parameter real cfar = 0.3p;
-  parameter real cunit = 22f;
-  parameter real idd = 1.3m;
+`include "aegcsa_channel_defaults.vams"
 
-  real enable;
+  // internal nodes carry volts across a nominal 1 pF, so their currents stay near those of the circuit
+  localparam real cnode = 1p;
+
+  // ln(1 + exp(x)) without overflow
+  analog function real softplus;
+    input x;
+    real x;
+    begin
+      if (x > 0)
+        softplus = x + ln(1 + exp(-x));
+      else
+        softplus = ln(1 + exp(x));
+    end
+  endfunction
+
+  real error, drive, rate, swing, target, moved, growth, pull, enable, near, push;
 
   analog begin
-    enable = 0.5 * (1 + tanh((V(buf_en, vss) - 0.5 * V(vdd, vss)) / 50m));
 
-    // amplifier, first stage into x, inverting second stage with miller cc
-    I(x, vss) <+ -gm1 * (V(in, vss) - vcm) + (V(x, vss) - vcm) / ro1 + c1 * ddt(V(x, vss));
-    I(x, out) <+ cc * ddt(V(x, out));
-    I(out, vss) <+ gm2 * (V(x, vss) - vcm) + (V(out, vss) - vcm) / ro2 + c2 * ddt(V(out, vss));
+    // amplifier, first pole with its slew limit
+    error = vcm - V(in, vss);
+    drive = `M_TWO_PI * f1 * a0 * error;
+    if (drive < 0)
+      rate = slew_fall * tanh(drive / slew_fall);
+    else
+      rate = slew_rise * tanh(drive / slew_rise);
+    I(first, vss) <+ cnode * (ddt(V(first, vss)) + `M_TWO_PI * f1 * V(first, vss) - rate);
 
-    // feedback
-    I(out, in) <+ cf * ddt(V(out, in));
-    I(out, in) <+ ilim * tanh(V(out, in) / (ilim * rf));
+    // second and third poles, then the zero
+    I(second, vss) <+ cnode * (ddt(V(second, vss)) + `M_TWO_PI * f2 * (V(second, vss) - V(first, vss)));
+    I(third, vss) <+ cnode * (ddt(V(third, vss)) + `M_TWO_PI * f3 * (V(third, vss) - V(second, vss)));
+    swing = vcm + V(third, vss) + ddt(V(third, vss)) / (`M_TWO_PI * fz);
+
+    // output range, soft at both ends
+    target = swing - soft * softplus((swing - out_high) / soft) + soft * softplus((out_low - swing) / soft);
+    V(out, vss) <+ target;
+
+    // feedback: cf, and rf with the current limit of its return below in and its
+    // exponential rise above
+    moved = V(out, in);
+    growth = vrise / rf * (limexp(moved / vrise) - 1);
+    if (moved < 0)
+      pull = ilim_fall * tanh(moved / (ilim_fall * rf));
+    else
+      pull = growth;
+    I(out, in) <+ cf * ddt(V(out, in)) + pull;
+
+    // amplifier input, injection array and wiring
     I(in, vss) <+ cin * ddt(V(in, vss));
 
-    // buffer, input on vcm when disabled
-    I(far, vss) <+ -gmb * (vcm + enable * (V(in, vss) - vcm) - V(far, vss))
-                   + gob * (V(far, vss) - vcm) + cfar * ddt(V(far, vss));
+    // bootstrap buffer, its input on vcm while buf_en is low
+    enable = 0.5 * (1 + tanh((V(buf_en, vss) - 0.5 * V(vdd, vss)) / 50m));
+    near = vcm + enable * (V(in, vss) - vcm);
+    push = ibuf * tanh(gmb * (near - V(far, vss)) / ibuf);
+    I(far, vss) <+ -push + gob * (V(far, vss) - vcm) + cfar * ddt(V(far, vss));
+    I(in, far) <+ ca * ddt(V(in, far));
 
-    // injection
+    // injection, charge of the detector's sign, no current from the pins
     I(in, vss) <+ -cunit * ddt(V(inj0, vss) + 2 * V(inj1, vss) + 4 * V(inj2, vss) + 8 * V(inj3, vss));
 
     I(vdd, vss) <+ idd;

@@ -1,0 +1,418 @@
+"""Parameters of the Verilog-A channel from runs of each block alone, and its rise against the transistors.
+
+Run by signoff as the command bench `model`, once a corner: the decks in model/blocks and the two pulse decks
+are written into $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST included, and run there by ngspice.
+Every figure is printed as "name = value". A failed simulation, a missing file or a fit that finds no answer
+raises MeasureError, so the command exits non-zero.
+"""
+
+import cmath
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import MeasureError, crossing, read_table, read_value, step_response, value_at  # noqa: E402
+
+BLOCKS = ROOT / "model" / "blocks"
+OSDI = ROOT / "build" / "model" / "aegcsa_channel.osdi"
+DEFAULTS = "aegcsa_channel_defaults.vams"
+
+# the order of the written parameter block, with the unit of each
+PARAMETERS = [
+    ("vcm", "V", "quiescent in, out and far"),
+    ("a0", "", "amplifier dc gain"),
+    ("f1", "Hz", "amplifier first pole"),
+    ("fz", "Hz", "amplifier zero"),
+    ("f2", "Hz", "amplifier second pole"),
+    ("f3", "Hz", "amplifier third pole"),
+    ("slew_fall", "V/s", "falling slew at the first pole"),
+    ("slew_rise", "V/s", "rising slew at the first pole"),
+    ("out_low", "V", "lowest output"),
+    ("out_high", "V", "highest output"),
+    ("soft", "V", "knee of the output range"),
+    ("cf", "F", "feedback capacitance"),
+    ("rf", "Ohm", "feedback resistance at small signal"),
+    ("ilim_fall", "A", "rf current with out below in"),
+    ("vrise", "V", "exponential knee of rf with out above in"),
+    ("cin", "F", "capacitance from in to ground"),
+    ("gmb", "S", "buffer transconductance"),
+    ("ibuf", "A", "buffer output current limit"),
+    ("gob", "S", "buffer output conductance"),
+    ("cfar", "F", "capacitance from far to ground"),
+    ("ca", "F", "capacitance from in to far"),
+    ("cunit", "F", "injection unit, charge over pin swing"),
+    ("idd", "A", "supply current"),
+]
+
+# the output range's knee is a choice of the model, not a fit
+SOFT = 0.02
+
+# the pulse bench's own case: 0.6 pc as 300 ua for 2 ns, 10 pf detector, bootstrap on
+PULSE = {"charge": 0.6e-12, "cdet": 10e-12, "enable": 1, "stop": 300e-9}
+
+
+# linear algebra and root finding
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise MeasureError("singular system in a fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                share = rows[row][column] / rows[column][column]
+                rows[row] = [a - share * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def golden_minimum(function, low, high, steps=80):
+    """Minimum of a function of one variable that has one minimum between low and high."""
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = low, high
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = function(c), function(d)
+    for _ in range(steps):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = function(c)
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = function(d)
+    return (a + b) / 2
+
+
+# fits
+
+def amplifier_fit(frequency, gain, stop_gain=0.3):
+    """DC gain, first pole, zero and two further poles, fitted to a complex open-loop response
+    up to where its magnitude falls to stop_gain.
+
+    The fit minimises the error of the complex logarithm, so magnitude in nepers and phase
+    in radians weigh alike. The zero and the two further poles are kept between twice the
+    first pole and 100 times the band's top, so one that the band can not see ends at that
+    ceiling, where it no longer matters, or cancels against another.
+    """
+    if len(frequency) != len(gain) or len(frequency) < 10:
+        raise MeasureError("too few points for an amplifier fit")
+    a0 = abs(gain[0])
+    if a0 < 10 or abs(cmath.phase(gain[0])) > math.radians(10):
+        raise MeasureError(f"open-loop gain at {frequency[0]:g} Hz is {gain[0]:.3g}, not a high positive gain")
+    band = [(f, g) for f, g in zip(frequency, gain) if abs(g) >= stop_gain]
+    if len(band) == len(frequency):
+        raise MeasureError(f"gain stays above {stop_gain:g} up to {frequency[-1]:g} Hz")
+    if len(band) < 10:
+        raise MeasureError(f"fewer than ten points with a gain above {stop_gain:g}")
+    top = band[-1][0]
+    corner = crossing(frequency, [abs(g) for g in gain], a0 / math.sqrt(2), frequency[0], frequency[-1], falling=True)
+
+    # logarithms of a0, f1, fz, f2 and f3, and the sign that each factor takes in the logarithm of the gain
+    signs = [-1, 1, -1, -1]
+
+    def errors(logs):
+        jacobian, residual = [], []
+        for f, g in band:
+            ratios = [1j * f / math.exp(value) for value in logs[1:]]
+            model = logs[0] + sum(sign * cmath.log(1 + ratio) for sign, ratio in zip(signs, ratios))
+            error = cmath.log(g) - model
+            error = complex(error.real, (error.imag + math.pi) % (2 * math.pi) - math.pi)
+            slopes = [1] + [-sign * ratio / (1 + ratio) for sign, ratio in zip(signs, ratios)]
+            jacobian += [[z.real for z in slopes], [z.imag for z in slopes]]
+            residual += [error.real, error.imag]
+        return jacobian, residual
+
+    floor, ceiling = math.log(2 * corner), math.log(100 * top)
+    logs = [math.log(a0), math.log(corner), math.log(top), math.log(2 * top), math.log(3 * top)]
+    jacobian, residual = errors(logs)
+    cost = sum(r * r for r in residual)
+    damping = 1e-3
+    for _ in range(500):
+        normal = [[sum(row[i] * row[j] for row in jacobian) for j in range(5)] for i in range(5)]
+        gradient = [sum(row[i] * r for row, r in zip(jacobian, residual)) for i in range(5)]
+        while True:
+            damped = [[value * (1 + damping) if i == j else value for j, value in enumerate(row)] for i, row in enumerate(normal)]
+            step = solve(damped, gradient)
+            trial = [value + change for value, change in zip(logs, step)]
+            trial[2:] = [min(max(value, floor), ceiling) for value in trial[2:]]
+            trial_jacobian, trial_residual = errors(trial)
+            trial_cost = sum(r * r for r in trial_residual)
+            if trial_cost <= cost:
+                break
+            damping *= 4
+            if damping > 1e12:
+                break
+        if damping > 1e12 or cost - trial_cost <= 1e-12 * cost:
+            break
+        logs, jacobian, residual, cost = trial, trial_jacobian, trial_residual, trial_cost
+        damping = max(damping / 3, 1e-9)
+    else:
+        raise MeasureError("amplifier fit does not converge")
+    rms = math.sqrt(cost / len(residual))
+    if rms > 0.2:
+        raise MeasureError(f"amplifier fit leaves an rms error of {rms:.3f} in the logarithm of the gain")
+    f2, f3 = sorted(math.exp(value) for value in logs[3:])
+    return {"a0": math.exp(logs[0]), "f1": math.exp(logs[1]), "fz": math.exp(logs[2]), "f2": f2, "f3": f3, "rms": rms}
+
+
+def capacitance(frequency, current, at):
+    """Capacitance from the imaginary part of a current for 1 V of ac drive, at the nearest frequency."""
+    index = min(range(len(frequency)), key=lambda i: abs(math.log(frequency[i] / at)))
+    value = current[index]
+    if not isinstance(value, complex):
+        raise MeasureError("an ac current must be complex")
+    return value.imag / (2 * math.pi * frequency[index])
+
+
+def limited_fit(voltage, current, slope):
+    """Limit of ilim * tanh(slope * v / ilim) that fits a dc curve best, by least squares."""
+    if len(voltage) < 5 or len(voltage) != len(current):
+        raise MeasureError("too few points for a current-limit fit")
+    largest = max(abs(i) for i in current)
+    if largest == 0 or slope <= 0:
+        raise MeasureError("no current to fit a limit to")
+
+    def cost(logarithm):
+        limit = math.exp(logarithm)
+        return sum((i - limit * math.tanh(slope * v / limit)) ** 2 for v, i in zip(voltage, current))
+
+    return math.exp(golden_minimum(cost, math.log(largest / 100), math.log(largest * 100)))
+
+
+def exponential_fit(voltage, current, resistance):
+    """Knee v0 of (v0 / r) * (exp(v / v0) - 1) that fits a dc curve best, by least squares on the
+    logarithm of the current, over the points above 10 mV."""
+    points = [(v, i) for v, i in zip(voltage, current) if v > 0.01]
+    if len(points) < 5:
+        raise MeasureError("too few points for an exponential fit")
+    if min(i for _, i in points) <= 0:
+        raise MeasureError("the current changes sign on the exponential side")
+
+    def cost(logarithm):
+        knee = math.exp(logarithm)
+        return sum((math.log(i) - math.log(knee / resistance * math.expm1(v / knee))) ** 2 for v, i in points)
+
+    return math.exp(golden_minimum(cost, math.log(0.005), math.log(1.0)))
+
+
+def slope_at_zero(voltage, current):
+    """dI/dV at v = 0 from the two points either side."""
+    for index in range(1, len(voltage)):
+        if voltage[index - 1] < 0 <= voltage[index] or voltage[index - 1] <= 0 < voltage[index]:
+            low = max(index - 2, 0)
+            high = min(index + 1, len(voltage) - 1)
+            return (current[high] - current[low]) / (voltage[high] - voltage[low])
+    raise MeasureError("the sweep does not pass through zero")
+
+
+def slew_rates(time, out, edge_fall, edge_rise):
+    """Falling slew after edge_fall and rising slew after edge_rise, each from the 20-80 % time of its step."""
+    rates = []
+    for edge, stop, falling in ((edge_fall, edge_rise, True), (edge_rise, time[-1], False)):
+        step = step_response(time, out, edge, stop)
+        if step["falling"] != falling:
+            raise MeasureError(f"the step after {edge:g} goes the wrong way")
+        sign = -1 if falling else 1
+        t20 = crossing(time, out, step["base"] + sign * 0.2 * step["amplitude"], edge, stop, falling)
+        t80 = crossing(time, out, step["base"] + sign * 0.8 * step["amplitude"], edge, stop, falling)
+        rates.append(0.6 * step["amplitude"] / (t80 - t20))
+    return rates
+
+
+def injected_charge(time, current):
+    """Charge carried by a current over the whole run, by the trapezoid rule."""
+    return sum((t1 - t0) * (i0 + i1) / 2 for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]))
+
+
+def rise_error(model_rise, transistor_rise):
+    """Model rise over transistor rise, less one, in percent."""
+    if transistor_rise <= 0 or model_rise <= 0:
+        raise MeasureError("a rise time must be positive")
+    return 100 * (model_rise / transistor_rise - 1)
+
+
+# runs
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+
+    def run(self, source, params=None, cells=True, card=None):
+        """Writes a deck into the run folder with the corner's header, and runs it."""
+        source = Path(source)
+        text = source.read_text().replace("$ROOT", str(ROOT))
+        title, _, body = text.partition("\n")
+        lines = [title, f".include {self.header}"]
+        if cells:
+            lines.append(f".include {self.netlist}")
+        for name, value in (params or {}).items():
+            lines.append(f".param {name}={value:.9g}")
+        if card:
+            lines.append(card)
+        deck = self.folder / source.name
+        deck.write_text("\n".join(lines) + "\n" + body)
+        log = deck.with_suffix(".log")
+        with open(log, "w") as output:
+            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        text = log.read_text()
+        failed = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal"))
+                  or "aborted" in line.lower() or "timestep too small" in line.lower()]
+        if status != 0 or failed:
+            raise MeasureError(f"{deck.name}: ngspice failed ({status}): {' | '.join(failed[:3])}")
+        return log
+
+
+def model_card(values, name="channel"):
+    words = [f"{key}={values[key]:.9g}" for key, _, _ in PARAMETERS]
+    return f".model {name} aegcsa_channel_model " + " ".join(words)
+
+
+def defaults_text(values, corner):
+    lines = [f"// written by model/fit.py from the block runs at {corner}; make model-defaults rewrites it"]
+    for key, unit, about in PARAMETERS:
+        lower = "(-inf:inf)" if key in ("vcm", "out_low", "out_high") else "[0:inf)" if key in ("ca", "cin", "cfar", "gob", "idd") else "(0:inf)"
+        lines.append(f"  parameter real {key} = {values[key]:.6g} from {lower};  // {about}" + (f", {unit}" if unit else ""))
+    return "\n".join(lines) + "\n"
+
+
+def fit_blocks(runner):
+    values = {}
+    folder = runner.folder
+
+    runner.run(BLOCKS / "bias.sp")
+    bias = {name: read_value(folder / "bias.txt", name) for name in ("vcm", "vrf", "iamp", "ibuf", "isupply")}
+    if not 0.5 < bias["vcm"] < 1.5 or bias["iamp"] <= 0 or bias["ibuf"] <= 0:
+        raise MeasureError(f"bias block out of range: {bias}")
+    values["vcm"] = bias["vcm"]
+    params = {"vcm": bias["vcm"], "vrf": bias["vrf"], "iamp": bias["iamp"], "ibuf": bias["ibuf"]}
+
+    runner.run(BLOCKS / "amp.sp", params)
+    table = read_table(folder / "amp_gain.txt")
+    amplifier = amplifier_fit(table["frequency"], table["gain"])
+    values.update((key, amplifier[key]) for key in ("a0", "f1", "fz", "f2", "f3"))
+    table = read_table(folder / "amp_input.txt")
+    amp_input = capacitance(table["frequency"], table["current"], 1e6)
+    amp_supply = read_value(folder / "amp_supply.txt", "isupply")
+
+    runner.run(BLOCKS / "amp_range.sp", params)
+    table = read_table(folder / "amp_range.txt")
+    values["out_low"], values["out_high"] = min(table["v(out)"]), max(table["v(out)"])
+    if not values["out_low"] < values["vcm"] - 0.3 < values["vcm"] + 0.3 < values["out_high"]:
+        raise MeasureError(f"output range {values['out_low']:.3f} to {values['out_high']:.3f} V does not hold vcm")
+    values["soft"] = SOFT
+
+    runner.run(BLOCKS / "feedback.sp", params)
+    table = read_table(folder / "feedback_ac.txt")
+    values["cf"] = capacitance(table["frequency"], table["across"], 10e6)
+    values["rf"] = 1 / table["across"][0].real
+    feedback_ground = capacitance(table["frequency"], table["near"], 10e6) - values["cf"]
+    table = read_table(folder / "feedback_dc.txt")
+    sweep, current = table["v-sweep"], table["current"]
+    below = [(v, i) for v, i in zip(sweep, current) if v <= 0]
+    above = [(v, i) for v, i in zip(sweep, current) if v >= 0]
+    values["ilim_fall"] = limited_fit(*zip(*below), 1 / values["rf"])
+    values["vrise"] = exponential_fit(*zip(*above), values["rf"])
+
+    runner.run(BLOCKS / "buffer.sp", params)
+    table = read_table(folder / "buffer_dc.txt")
+    values["gmb"] = slope_at_zero(table["v-sweep"], table["current"])
+    values["ibuf"] = limited_fit(table["v-sweep"], table["current"], values["gmb"])
+    table = read_table(folder / "buffer_ac.txt")
+    values["gob"] = table["output"][0].real
+    values["ca"] = capacitance(table["frequency"], table["held"], 1e6) - capacitance(table["frequency"], table["follow"], 1e6)
+    values["cfar"] = capacitance(table["frequency"], table["output"], 1e6) - values["ca"]
+    buffer_input = capacitance(table["frequency"], table["follow"], 1e6)
+    buffer_supply = read_value(folder / "buffer_supply.txt", "isupply")
+
+    runner.run(BLOCKS / "inject.sp", params)
+    table = read_table(folder / "inject_ac.txt")
+    inject_input = capacitance(table["frequency"], table["near"], 1e6)
+    table = read_table(folder / "inject_charge.txt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    values["cunit"] = injected_charge(table["time"], table["current"]) / (15 * vdd)
+
+    values["cin"] = amp_input + buffer_input + inject_input + feedback_ground
+    values["idd"] = bias["isupply"] + amp_supply + buffer_supply
+
+    # slew at the first pole, scaled until the model's own slew bench falls at the amplifier's
+    # rate. The rising step is mostly set by the poles, so it takes the same scale.
+    runner.run(BLOCKS / "amp_slew.sp", params)
+    table = read_table(folder / "amp_slew.txt")
+    target = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
+    scale = 1.0
+    for _ in range(8):
+        values["slew_fall"], values["slew_rise"] = scale * target[0], scale * target[1]
+        alone = dict(values, cin=amp_input, ca=0.0)
+        runner.run(BLOCKS / "amp_slew_model.sp", params, cells=False, card=model_card(alone))
+        table = read_table(folder / "amp_slew_model.txt")
+        reached = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
+        if abs(reached[0] / target[0] - 1) < 0.005:
+            break
+        scale *= target[0] / reached[0]
+    else:
+        raise MeasureError(f"the model's slew reaches {reached[0]:.3g} V/s against {target[0]:.3g}")
+
+    for key, _, _ in PARAMETERS:
+        if key not in values or not math.isfinite(values[key]):
+            raise MeasureError(f"no value for {key}")
+    return values, {"slew_fall": target[0], "slew_rise": target[1], "model_slew_fall": reached[0], "model_slew_rise": reached[1]}
+
+
+def pulse_rise(path, charge):
+    """10-90 % rise and charge gain in mV/fC of a pulse deck's OUT, its edge at 20 ns."""
+    table = read_table(path)
+    step = step_response(table["time"], table["v(out)"], 20e-9, table["time"][-1])
+    if not step["falling"]:
+        raise MeasureError(f"{path.name}: OUT rises, the channel must invert")
+    return step["rise"], step["amplitude"] / charge * 1e-12
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    except KeyError as missing:
+        print(f"model: {missing} is not set; run this through signoff", file=sys.stderr)
+        return 2
+    if not OSDI.is_file():
+        print(f"model: {OSDI} is missing; make model builds it", file=sys.stderr)
+        return 1
+    # the same start-up as signoff gives its own decks for this kit
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nosdi {OSDI}\n")
+
+    try:
+        values, amplifier = fit_blocks(runner)
+        runner.run(ROOT / "model" / "pulse_channel.sp", PULSE)
+        transistor_rise, transistor_gain = pulse_rise(folder / "pulse_channel.txt", PULSE["charge"])
+        runner.run(ROOT / "model" / "pulse_model.sp", PULSE, cells=False, card=model_card(values))
+        model_rise, model_gain = pulse_rise(folder / "pulse_model.txt", PULSE["charge"])
+        error = rise_error(model_rise, transistor_rise)
+    except MeasureError as problem:
+        print(f"model error: {problem}", file=sys.stderr)
+        return 1
+
+    (folder / DEFAULTS).write_text(defaults_text(values, corner))
+    figures = [("rise_error_pct", error), ("rise_ns", model_rise * 1e9), ("gain_mv_fc", model_gain),
+               ("transistor_rise_ns", transistor_rise * 1e9), ("transistor_gain_mv_fc", transistor_gain),
+               ("amp_slew_fall_v_us", amplifier["slew_fall"] * 1e-6), ("amp_slew_rise_v_us", amplifier["slew_rise"] * 1e-6),
+               ("model_slew_fall_v_us", amplifier["model_slew_fall"] * 1e-6), ("model_slew_rise_v_us", amplifier["model_slew_rise"] * 1e-6)]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    for key, unit, _ in PARAMETERS:
+        print(f"param_{key} = {values[key]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
