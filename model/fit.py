@@ -1,9 +1,7 @@
 """Parameters of the Verilog-A channel from runs of each block alone, and its rise against the transistors.
 
-Run by signoff as the command bench `model`, once a corner: the decks in model/blocks and the two pulse decks
-are written into $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST included, and run there by ngspice.
-Every figure is printed as "name = value". A failed simulation, a missing file or a fit that finds no answer
-raises MeasureError, so the command exits non-zero.
+Run by signoff as the command bench `model`, once a corner. A failed simulation, a missing file or a fit
+that finds no answer raises MeasureError, so the command exits non-zero.
 """
 
 import cmath
@@ -16,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, crossing, read_table, read_value, step_response, value_at  # noqa: E402
+from measure import MeasureError, crossing, read_table, read_value, step_response  # noqa: E402
 
 BLOCKS = ROOT / "model" / "blocks"
 OSDI = ROOT / "build" / "model" / "aegcsa_channel.osdi"
@@ -48,6 +46,10 @@ PARAMETERS = [
     ("cunit", "F", "injection unit, charge over pin swing"),
     ("idd", "A", "supply current"),
 ]
+
+# parameters that may be negative, and those that may be zero
+SIGNED = ("vcm", "out_low", "out_high")
+MAY_BE_ZERO = ("cin", "gob", "cfar", "ca", "idd")
 
 # the output range's knee is a choice of the model, not a fit
 SOFT = 0.02
@@ -105,6 +107,8 @@ def amplifier_fit(frequency, gain, stop_gain=0.3):
     """
     if len(frequency) != len(gain) or len(frequency) < 10:
         raise MeasureError("too few points for an amplifier fit")
+    if not all(isinstance(g, complex) for g in gain):
+        raise MeasureError("an open-loop gain must be complex")
     a0 = abs(gain[0])
     if a0 < 10 or abs(cmath.phase(gain[0])) > math.radians(10):
         raise MeasureError(f"open-loop gain at {frequency[0]:g} Hz is {gain[0]:.3g}, not a high positive gain")
@@ -151,12 +155,12 @@ def amplifier_fit(frequency, gain, stop_gain=0.3):
             damping *= 4
             if damping > 1e12:
                 break
-        if damping > 1e12 or cost - trial_cost <= 1e-12 * cost:
+        if damping > 1e12 or cost - trial_cost <= 1e-9 * cost:
             break
         logs, jacobian, residual, cost = trial, trial_jacobian, trial_residual, trial_cost
         damping = max(damping / 3, 1e-9)
-    else:
-        raise MeasureError("amplifier fit does not converge")
+        if cost < 1e-12 * len(residual):
+            break
     rms = math.sqrt(cost / len(residual))
     if rms > 0.2:
         raise MeasureError(f"amplifier fit leaves an rms error of {rms:.3f} in the logarithm of the gain")
@@ -164,13 +168,24 @@ def amplifier_fit(frequency, gain, stop_gain=0.3):
     return {"a0": math.exp(logs[0]), "f1": math.exp(logs[1]), "fz": math.exp(logs[2]), "f2": f2, "f3": f3, "rms": rms}
 
 
-def capacitance(frequency, current, at):
-    """Capacitance from the imaginary part of a current for 1 V of ac drive, at the nearest frequency."""
+def admittance(frequency, current, at):
+    """Complex current for 1 V of ac drive at the frequency nearest to at, and that frequency."""
     index = min(range(len(frequency)), key=lambda i: abs(math.log(frequency[i] / at)))
     value = current[index]
     if not isinstance(value, complex):
         raise MeasureError("an ac current must be complex")
-    return value.imag / (2 * math.pi * frequency[index])
+    return value, frequency[index]
+
+
+def capacitance(frequency, current, at):
+    """Capacitance from the imaginary part of an ac current for 1 V of drive."""
+    value, nearest = admittance(frequency, current, at)
+    return value.imag / (2 * math.pi * nearest)
+
+
+def conductance(frequency, current, at):
+    """Conductance from the real part of an ac current for 1 V of drive."""
+    return admittance(frequency, current, at)[0].real
 
 
 def limited_fit(voltage, current, slope):
@@ -272,20 +287,36 @@ class Runner:
         return log
 
 
+def spice_init(folder):
+    """The same start-up as signoff gives its own decks for this kit, and the model."""
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nosdi {OSDI}\n")
+
+
 def model_card(values, name="channel"):
     words = [f"{key}={values[key]:.9g}" for key, _, _ in PARAMETERS]
     return f".model {name} aegcsa_channel_model " + " ".join(words)
 
 
+def check(values):
+    """Every parameter present, finite and within the range that the model declares."""
+    for key, _, _ in PARAMETERS:
+        value = values.get(key)
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"no value for {key}")
+        if key not in SIGNED and (value < 0 or value == 0 and key not in MAY_BE_ZERO):
+            raise MeasureError(f"{key} = {value:g} lies outside the model's range")
+
+
 def defaults_text(values, corner):
+    check(values)
     lines = [f"// written by model/fit.py from the block runs at {corner}; make model-defaults rewrites it"]
     for key, unit, about in PARAMETERS:
-        lower = "(-inf:inf)" if key in ("vcm", "out_low", "out_high") else "[0:inf)" if key in ("ca", "cin", "cfar", "gob", "idd") else "(0:inf)"
-        lines.append(f"  parameter real {key} = {values[key]:.6g} from {lower};  // {about}" + (f", {unit}" if unit else ""))
+        bounds = "(-inf:inf)" if key in SIGNED else "[0:inf)" if key in MAY_BE_ZERO else "(0:inf)"
+        lines.append(f"  parameter real {key} = {values[key]:.6g} from {bounds};  // {about}" + (f", {unit}" if unit else ""))
     return "\n".join(lines) + "\n"
 
 
-def fit_blocks(runner):
+def fit_blocks(runner, vdd):
     values = {}
     folder = runner.folder
 
@@ -314,7 +345,10 @@ def fit_blocks(runner):
     runner.run(BLOCKS / "feedback.sp", params)
     table = read_table(folder / "feedback_ac.txt")
     values["cf"] = capacitance(table["frequency"], table["across"], 10e6)
-    values["rf"] = 1 / table["across"][0].real
+    leak = conductance(table["frequency"], table["across"], 10)
+    if leak <= 0:
+        raise MeasureError(f"rf conducts {leak:g} S at small signal")
+    values["rf"] = 1 / leak
     feedback_ground = capacitance(table["frequency"], table["near"], 10e6) - values["cf"]
     table = read_table(folder / "feedback_dc.txt")
     sweep, current = table["v-sweep"], table["current"]
@@ -328,7 +362,7 @@ def fit_blocks(runner):
     values["gmb"] = slope_at_zero(table["v-sweep"], table["current"])
     values["ibuf"] = limited_fit(table["v-sweep"], table["current"], values["gmb"])
     table = read_table(folder / "buffer_ac.txt")
-    values["gob"] = table["output"][0].real
+    values["gob"] = conductance(table["frequency"], table["output"], 1e6)
     values["ca"] = capacitance(table["frequency"], table["held"], 1e6) - capacitance(table["frequency"], table["follow"], 1e6)
     values["cfar"] = capacitance(table["frequency"], table["output"], 1e6) - values["ca"]
     buffer_input = capacitance(table["frequency"], table["follow"], 1e6)
@@ -338,7 +372,6 @@ def fit_blocks(runner):
     table = read_table(folder / "inject_ac.txt")
     inject_input = capacitance(table["frequency"], table["near"], 1e6)
     table = read_table(folder / "inject_charge.txt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     values["cunit"] = injected_charge(table["time"], table["current"]) / (15 * vdd)
 
     values["cin"] = amp_input + buffer_input + inject_input + feedback_ground
@@ -362,9 +395,7 @@ def fit_blocks(runner):
     else:
         raise MeasureError(f"the model's slew reaches {reached[0]:.3g} V/s against {target[0]:.3g}")
 
-    for key, _, _ in PARAMETERS:
-        if key not in values or not math.isfinite(values[key]):
-            raise MeasureError(f"no value for {key}")
+    check(values)
     return values, {"slew_fall": target[0], "slew_rise": target[1], "model_slew_fall": reached[0], "model_slew_rise": reached[1]}
 
 
@@ -381,18 +412,18 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         runner = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"model: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
     if not OSDI.is_file():
         print(f"model: {OSDI} is missing; make model builds it", file=sys.stderr)
         return 1
-    # the same start-up as signoff gives its own decks for this kit
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    spice_init(folder)
 
     try:
-        values, amplifier = fit_blocks(runner)
+        values, amplifier = fit_blocks(runner, vdd)
         runner.run(ROOT / "model" / "pulse_channel.sp", PULSE)
         transistor_rise, transistor_gain = pulse_rise(folder / "pulse_channel.txt", PULSE["charge"])
         runner.run(ROOT / "model" / "pulse_model.sp", PULSE, cells=False, card=model_card(values))
