@@ -2,11 +2,11 @@
   parameter real vcm = 0.958865 from (-inf:inf);  // quiescent in, out and far, V
   parameter real a0 = 463.267 from (0:inf);  // amplifier dc gain
   parameter real f1 = 237315 from (0:inf);  // amplifier first pole, Hz
-  parameter real fz = 7.9697e+07 from (0:inf);  // amplifier zero, Hz
-  parameter real f2 = 2.30085e+08 from (0:inf);  // amplifier second pole, Hz
-  parameter real f3 = 2.30085e+08 from (0:inf);  // amplifier third pole, Hz
-  parameter real slew_fall = 7.85922e+07 from (0:inf);  // falling slew at the first pole, V/s
-  parameter real slew_rise = 1.02581e+08 from (0:inf);  // rising slew at the first pole, V/s
+  parameter real fz = 7.96971e+07 from (0:inf);  // amplifier zero, Hz
+  parameter real f2 = 2.3008e+08 from (0:inf);  // amplifier second pole, Hz
+  parameter real f3 = 2.30091e+08 from (0:inf);  // amplifier third pole, Hz
+  parameter real slew_fall = 7.86802e+07 from (0:inf);  // falling slew at the first pole, V/s
+  parameter real slew_rise = 1.02696e+08 from (0:inf);  // rising slew at the first pole, V/s
   parameter real out_low = 5.6969e-07 from (-inf:inf);  // lowest output, V
   parameter real out_high = 1.73339 from (-inf:inf);  // highest output, V
   parameter real soft = 0.02 from (0:inf);  // knee of the output range, V

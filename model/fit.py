@@ -243,6 +243,40 @@ def slew_rates(time, out, edge_fall, edge_rise):
     return rates
 
 
+def slew_scale(ratio, tolerance=0.005, steps=16):
+    """Scale at which ratio(scale), a rate over its target that grows with scale, comes to one.
+
+    The scale is bracketed by factors of two from 1 and then bisected in its logarithm.
+    """
+    low = high = 1.0
+    value = ratio(1.0)
+    if abs(value - 1) <= tolerance:
+        return 1.0
+    growing = value < 1
+    for _ in range(steps):
+        if growing:
+            low, high = high, high * 2
+        else:
+            low, high = low / 2, low
+        value = ratio(high if growing else low)
+        if abs(value - 1) <= tolerance:
+            return high if growing else low
+        if (value > 1) == growing:
+            break
+    else:
+        raise MeasureError(f"no slew within a factor of {2 ** steps} brings the model to the amplifier's rate")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        value = ratio(middle)
+        if abs(value - 1) <= tolerance:
+            return middle
+        if value < 1:
+            low = middle
+        else:
+            high = middle
+    raise MeasureError(f"the model's rate stays {100 * (value - 1):+.2f} % from the amplifier's")
+
+
 def injected_charge(time, current):
     """Charge carried by a current over the whole run, by the trapezoid rule."""
     return sum((t1 - t0) * (i0 + i1) / 2 for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]))
@@ -382,18 +416,18 @@ def fit_blocks(runner, vdd):
     runner.run(BLOCKS / "amp_slew.sp", params)
     table = read_table(folder / "amp_slew.txt")
     target = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
-    scale = 1.0
-    for _ in range(8):
+
+    def falling(scale):
         values["slew_fall"], values["slew_rise"] = scale * target[0], scale * target[1]
         alone = dict(values, cin=amp_input, ca=0.0)
         runner.run(BLOCKS / "amp_slew_model.sp", params, cells=False, card=model_card(alone))
         table = read_table(folder / "amp_slew_model.txt")
-        reached = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
-        if abs(reached[0] / target[0] - 1) < 0.005:
-            break
-        scale *= target[0] / reached[0]
-    else:
-        raise MeasureError(f"the model's slew reaches {reached[0]:.3g} V/s against {target[0]:.3g}")
+        falling.reached = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
+        return falling.reached[0] / target[0]
+
+    scale = slew_scale(falling)
+    falling(scale)
+    reached = falling.reached
 
     check(values)
     return values, {"slew_fall": target[0], "slew_rise": target[1], "model_slew_fall": reached[0], "model_slew_rise": reached[1]}

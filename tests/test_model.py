@@ -230,3 +230,16 @@ def test_linearity_deviation():
     assert records.deviations(charges, steps) == pytest.approx(expected, abs=1e-6)
     with pytest.raises(MeasureError):
         records.deviations([0.1], [9.85])
+
+
+def test_slew_scale_finds_the_rate():
+    # a rate that saturates toward 1.3 times its target as the slew grows
+    def ratio(scale):
+        return 1.3 * math.tanh(0.8 * scale)
+
+    scale = fit.slew_scale(ratio)
+    assert ratio(scale) == pytest.approx(1, abs=0.005)
+    assert fit.slew_scale(lambda scale: 0.5 * scale) == pytest.approx(2, rel=0.01)
+    assert fit.slew_scale(lambda scale: 4 * scale) == pytest.approx(0.25, rel=0.01)
+    with pytest.raises(MeasureError):
+        fit.slew_scale(lambda scale: 0.9 * math.tanh(scale))
