@@ -1,0 +1,109 @@
+# Verilog-A channel
+
+aegcsa_channel_model (aegcsa_channel.va) is a continuous-time model of the channel for OpenVAF. It reads as
+the small-signal equations of the architecture: a two-stage amplifier given by its DC gain, poles and zero,
+the feedback capacitor and Rf with the current limit of its return, the capacitance at IN, and the buffer as
+a transconductance with its output conductance and the capacitance at FAR. The detector, its coupling
+capacitor and the 2 pF load stay circuit elements of each bench. `make model` compiles it to
+build/model/aegcsa_channel.osdi, which signoff loads through `[spice] osdi`.
+
+The default parameters are the fit at tt. model/fit.py writes them into aegcsa_channel_defaults.vams, which
+the model includes, and `make model-defaults` reruns that fit and rebuilds the model.
+
+## Ports
+
+| Port | Function |
+|---|---|
+| vdd, vss | supply, draws idd |
+| in | amplifier input and near detector electrode, quiescent at vcm |
+| out | amplifier output, quiescent at vcm, steps down by about 1 mV/fC |
+| far | buffer output to the far electrode, quiescent at vcm |
+| buf_en | above half of vdd the buffer follows in, below it holds far at vcm |
+| inj0 to inj3 | a rising inj_i puts 2^i x cunit x V(inj_i) of the detector's sign into in, and draws no current |
+
+The channel's IREF has no pin here, because the bias block is folded into vcm and idd.
+
+## Equations
+
+The input error e = vcm - V(in) drives the first pole, dx/dt = r(2 pi f1 a0 e) - 2 pi f1 x, where
+r(u) = S tanh(u / S) with S = slew_fall for a falling output and slew_rise for a rising one. The poles f2 and
+f3 and the zero fz follow, and OUT is held softly between out_low and out_high with a knee of soft.
+
+The feedback carries cf d(V(out) - V(in))/dt. Rf carries ilim_fall tanh(v / (ilim_fall rf)) while OUT is below
+IN by v, and (vrise / rf)(exp(v / vrise) - 1) while OUT is above it, so the return after a pulse is limited to
+ilim_fall and both sides have a slope of 1/rf at zero.
+
+The buffer's input is vcm + k (V(in) - vcm), with k going from 0 to 1 as buf_en passes half of vdd. It drives
+ibuf tanh(gmb (input - V(far)) / ibuf) into FAR, which also has gob to vcm and cfar to vss. ca joins IN and FAR
+(the feed-forward capacitor and the input pair's gate), and cin joins IN to vss.
+
+## Parameters
+
+Values are the defaults, from the model bench at tt with the amplifier, buffer and feedback extracted
+(capacitance only) and the bias and injection blocks as schematics.
+
+| Parameter | tt | Block run that sets it |
+|---|---|---|
+| vcm | 0.959 V | bias: operating point, mirror outputs into diodes as in the channel |
+| a0, f1 | 463, 237 kHz | amp: open-loop ac with 2 pF and the feedback block on OUT, least squares on the complex logarithm down to a gain of 0.3 |
+| fz, f2, f3 | 79.7, 230, 230 MHz | amp: the same fit |
+| slew_fall, slew_rise | 78.7, 102.7 V/us | amp: 0.6 V through 1 pF into IN with cf, rf and 2 pF; scaled until the model's own run of that bench falls at the amplifier's 20-80 % rate (64.7 V/us) |
+| out_low, out_high | 0.00, 1.73 V | amp: dc sweep in open loop |
+| soft | 20 mV | chosen, not fitted |
+| cf | 0.917 pF | feedback: ac at 10 MHz, OUT held |
+| rf | 7.35 MOhm | feedback: ac at 10 Hz |
+| ilim_fall | 5.89 nA | feedback: dc sweep of OUT from 0.75 V below IN to 0.35 V above, tanh fit below |
+| vrise | 56 mV | feedback: the same sweep, exponential fit above |
+| cin | 0.437 pF | amp input with OUT held, buffer input with FAR following IN, injection array with INJ low, feedback's stray at IN |
+| gmb, ibuf | 2.79 mS, 0.658 mA | buffer: dc sweep of IN by 0.3 V either way, FAR held at vcm |
+| gob, cfar | 117 uS, 23 fF | buffer: ac at 1 MHz into FAR, both inputs held |
+| ca | 0.257 pF | buffer: capacitance at IN with FAR held, less that with FAR following IN |
+| cunit | 22.0 fF | inject: charge of code 15 into IN held at vcm, over 15 x VDD |
+| idd | 1.29 mA | supply currents of the bias, amp and buffer runs |
+
+## Model bench
+
+`model` in signoff/aegcsa.toml runs python3 model/fit.py once a corner. It writes the decks of model/blocks
+and the two pulse decks into the run folder with signoff's header and netlists, fits the parameters, and runs
+the transistor channel and the model on the pulse bench's own case (0.6 pC as 300 uA for 2 ns, 10 pF detector,
+100 pF coupling, 10 MOhm bias, 2 pF load, buffer enabled). It prints rise_error_pct (model rise over transistor
+rise, less one), the model's rise_ns and gain_mv_fc, the transistor figures, the slew rates and every fitted
+parameter. Any failed simulation or fit ends it with a non-zero exit. The row model holds the rise error to
+the specification's 15 %, and the project's row model_rise holds the model's own rise to 25 ns, so a slip in a
+block that moves the fitted parameters also fails a model figure.
+
+Results of `signoff sim signoff/aegcsa.toml model --corner CORNER --samples 0`, one run a corner, amplifier,
+buffer and feedback extracted:
+
+| Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
+|---|---|---|---|---|---|
+| tt | 11.35 ns | 11.61 ns | +2.3 % | 0.988 mV/fC | 0.987 mV/fC |
+| ss_cold | 10.68 ns | 10.65 ns | -0.2 % | 0.881 mV/fC | 0.881 mV/fC |
+| ss_hot | 13.65 ns | 13.71 ns | +0.4 % | 0.881 mV/fC | 0.879 mV/fC |
+| ff_cold | 9.31 ns | 9.68 ns | +4.0 % | 1.115 mV/fC | 1.113 mV/fC |
+
+Each corner took 17 to 21 s of wall time on one core.
+
+## Records
+
+Two records are runs of the model with its default parameters, outside CI, written by model/records.py
+through model/records.toml:
+
+- doc/records/model_linearity.csv (`make model-linearity`): the gain from 0.01 to 0.7 pC with a 10 pF
+  detector. It runs from 0.983 to 0.987 mV/fC, within 0.43 % of a straight line.
+- doc/records/model_cdet.csv (`make model-cdet`): rise and gain against a detector of 1 to 30 pF, bootstrap
+  on and off, with the extracted transistors at 1, 10 and 30 pF beside them. The model rises 1.5 to 5 % slower
+  than the transistors at those points, 7.85 against 7.48 ns at 1 pF and 22.8 against 22.2 ns at 30 pF with
+  the bootstrap on.
+
+## What the model leaves out
+
+- It makes no noise, so ENC comes from the transistors alone.
+- It has no temperature or supply dependence. The defaults hold at tt, and the bench fits each corner anew.
+- The amplifier's poles were fitted with 2 pF and Cf on OUT, so another load does not move them as it would
+  move the transistors' output pole.
+- IN, OUT and FAR sit exactly at vcm, with no offset of the amplifier or the buffer.
+- The buffer's mirror pole is left out. Its transconductance lags by 1.2 degrees at 32 MHz at ss_cold
+  (buffer alone, ac run outside the bench).
+- The rising slew takes the falling fit's scale, and the model's rising rate is 0.88 of the amplifier's at
+  tt (74 against 85 V/us), which bears on OUT's return after a falling INJ edge.
