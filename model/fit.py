@@ -58,7 +58,7 @@ SOFT = 0.02
 PULSE = {"charge": 0.6e-12, "cdet": 10e-12, "enable": 1, "stop": 300e-9}
 
 
-# linear algebra and root finding
+# solvers
 
 def solve(matrix, vector):
     """Gaussian elimination with partial pivoting."""
