@@ -6,6 +6,6 @@ the four corners. The pmos diode MP1 carries 9.7 uA (0.194 V across the 20 kOhm 
 MP2 and MP3 sit at only 0.195 V source-drain (PS2 at 1.605 V), against 0.736 V on the diode, because their
 cascodes take their gate from VBPC, one RP drop below VBP. The short copy comes from that difference.
 
-The first cut was sized and verified at these currents, and every row holds with them, so the mirrors were left
+The first cut was sized and run through every bench at these currents, and every row holds with them, so the mirrors were left
 as they are and their labels corrected. The amplifier's and buffer's own benches source 7 uA into IB, as the
 bias block delivers, instead of 10 uA.

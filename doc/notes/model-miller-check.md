@@ -1,10 +1,11 @@
-# Miller capacitor four times larger, checked by hand
+# Miller capacitor four times larger
 
-A copy of the project with the Miller capacitor of aegcsa_amp at 50.8 um square instead of 25.4 um ran the
-model bench at tt. With the amplifier simulated as its schematic, the transistors rose in 33.6 ns and the
-model in 34.1 ns (rise error +1.5 %), so the model_rise row failed as meant. With the layout script's plate
-doubled as well, the extracted amplifier read an open-loop gain of 1.5e-5 at 1 kHz and the model bench
-stopped on its gain check. The cause in the drawn block was not traced.
+The planted Miller fault was first tried as one plate of 50.8 um square in the schematic and in the amp's layout
+script. The extracted amplifier then read an open-loop gain of 1.5e-5 at 1 kHz and the model bench stopped on
+its gain check. The kit's MIM generator takes at most 30 um a side, so the drawn plate did not come out as
+asked, and LVS of aegcsa_amp reported the plate's terminals as nets of their own.
 
-A planted fault on this capacitor must change the schematic and the layout script so that the drawn
-amplifier stays whole, as the design review's case 15 asks. The fault itself is not written yet.
+Fix: the fault is four plates of 25.4 um, MF=4 in the schematic and a column of four in the layout script, with
+the column's centre raised so that its lowest plate sits where the single plate does. The faulty amp is DRC and
+LVS clean, and at tt the transistors rise in 35.2 ns and the model in 35.8 ns (`signoff sim signoff/aegcsa.toml
+pulse` and `model` in a patched copy), so the rows rise and model_rise both fail.
