@@ -58,12 +58,13 @@ severity, the fix and the bench or figure that covers it. Figures named below ar
      - moderate
      - Rf is specified at small signal and its gate comes from a replica in the bias block. Large steps return
        at Rf's current limit.
-     - startup ``ready_ms``; toggle ``settle_*_us``. A timed return of a 0.6 V step is not yet a bench.
+     - startup ``ready_ms``; toggle ``settle_*_us``; rfreturn ``return_0p6_us`` (row rf_return)
    * - 8
      - TEST_EN cleared INJ asynchronously, so a short low pulse cleared a code without a restart.
      - moderate
      - Both edges of TEST_EN pass the two-flop synchroniser, and INJ moves only on clock edges.
-     - testmode ``done_us`` (row testmode_done). The sequencer's own bench is not yet written.
+     - testmode ``done_us`` (row testmode_done); the logic bench's cases with TEST_EN low for 0.3, 1.0 and
+       2.5 cycles at several phases (row logic_bench)
    * - 9
      - The block diagram wired the detector between F and FAR and left IN unconnected.
      - moderate
@@ -81,8 +82,9 @@ severity, the fix and the bench or figure that covers it. Figures named below ar
 Review of the first cut
 -----------------------
 
-The landed first cut was run at every corner and its waveforms read, and the plan for layout was read against it
-by a reviewer who had no part in it. These cases were fixed before the core was drawn.
+The landed first cut was run at every corner and its waveforms read, and the plan for layout, model, sequencer
+bench and flow was read against it by a reviewer who had no part in it. Cases 11 to 17 were fixed before the core
+was drawn, and cases 18 to 21 with the model, the sequencer's bench and the planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +142,34 @@ by a reviewer who had no part in it. These cases were fixed before the core was 
      - The input devices are nf=4 with the same W and L, each drawn as two 2-finger units of an ABBA row, and
        the mismatch runs were repeated on the re-fingered schematic before drawing.
      - lvs of aegcsa_buffer; gain_mismatch
+   * - 18
+     - A model buffer written as a follower with a bandwidth reads 6.8 ns (500 MHz pole) or 15.1 ns (48 MHz)
+       against 11.2 ns on the transistors at tt, because FAR is restored through the buffer's gm with a time
+       constant near 3.3 ns.
+     - serious
+     - The model's buffer is a transconductance with its output conductance, current limit and the
+       capacitance at FAR, fitted from the buffer's own block run. The detector stays circuit elements.
+     - model ``rise_error_pct`` at every corner (row model), and the model's own ``rise_ns`` (row model_rise)
+   * - 19
+     - Once the amplifier is drawn, a Miller fault patched into the schematic alone leaves the extracted Cc
+       as it was, or fails LVS first, so the rise never moves.
+     - serious
+     - The planted patch makes Cc four plates in the schematic and in the layout script alike, and its build
+       remakes both. One plate of twice the side is beyond the kit generator's 30 um limit and was not used.
+     - faults miller_cc_rise (row rise) and miller_cc_model (row model_rise)
+   * - 20
+     - The specification asks for the sequencer's self-checking bench around the model, and a bench in
+       Verilator alone has no channel in it.
+     - moderate
+     - The RTL drives the Verilog-A channel through d_cosim in ngspice, and the bench checks each code's INJ
+       edges, the model's step against code/15 of code 15's, and DONE. The cycle cases run in Verilator in
+       the same command, and the reset test in Icarus.
+     - logic ``failures``, ``checks`` and ``x_outputs`` (rows logic_bench, logic_checks, logic_reset); fault
+       phase_counter_early
+   * - 21
+     - The new measurement code (inject charge, return time, model fit, flow-report reader, count of unknown
+       outputs) had no short tests.
+     - moderate
+     - Each has tests with a known answer tight enough to catch a factor of 2 or a swapped sign or edge, and a
+       missing or garbled input that must fail.
+     - tests/test_measure.py, tests/test_model.py, tests/test_logic.py, tests/test_flow.py

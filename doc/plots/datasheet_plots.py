@@ -20,8 +20,8 @@ RUNS = Path("build/plots")
 SOURCE = "extracted amp, buffer and feedback; tt"
 
 
-def finish(figure, path, made_by):
-    figure.text(0.01, 0.01, f"{SOURCE}; made by {made_by}", fontsize=6, color="0.4")
+def finish(figure, path, made_by, source=SOURCE):
+    figure.text(0.01, 0.01, f"{source}; made by {made_by}", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -106,14 +106,15 @@ def detector(records, path):
         axes.plot([float(row["cdet_pf"]) for row in model], [float(row["rise_ns"]) for row in model],
                   color=colour, label=f"model, bootstrap {mode}")
         axes.plot([float(row["cdet_pf"]) for row in points], [float(row["rise_ns"]) for row in points], "o",
-                  color=colour, label=f"transistors, bootstrap {mode}")
+                  color=colour, label=f"transistors (extracted), bootstrap {mode}")
     axes.axhline(25, color="0.5", lw=0.8)
     axes.set_xlabel("detector capacitance (pF)")
     axes.set_ylabel("rise 10-90 % (ns)")
-    axes.set_title("Rise time against detector capacitance, 0.6 pC")
+    axes.set_title("Rise time against detector capacitance, 0.6 pC, tt")
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
-    finish(figure, path, f"make datasheet-plots ({records})")
+    finish(figure, path, f"make model-cdet, then make datasheet-plots",
+           "model with its tt fit; points: amp, buffer and feedback extracted, tt")
 
 
 def far_stray(folder, path):
@@ -145,6 +146,7 @@ def main():
     noise(RUNS / "family/spec/noise_spectrum/tt", Path("doc/datasheet_noise.png"))
     loops(RUNS / "loop/spec/loop/tt", Path("doc/datasheet_loops.png"))
     testmode(RUNS / "testmode/spec/testmode/tt", Path("doc/datasheet_testmode.png"))
+    detector(Path("doc/records/model_cdet.csv"), Path("doc/datasheet_rise_cdet.png"))
     far_stray(RUNS / "stray/spec/far_stray/tt", Path("doc/records/far_stray.md"))
 
 
