@@ -31,6 +31,8 @@ feedback block extracts at 0.917 pF.
 
 ## Results
 
+The datasheet, doc/datasheet.md, gives the ports, operating conditions, test-mode timing, rate limit and curves.
+
 Every figure below is from `signoff run signoff/aegcsa.toml` as CI runs it, with the amplifier, buffer and feedback
 network drawn and extracted (capacitance only) and the bias and injection blocks as schematics. signoff labels such
 a mixed run "met on the schematic". The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
@@ -51,6 +53,11 @@ ss_cold, ss_hot and ff_cold, with 20 mismatch samples of the pulse bench and 10 
 | DONE after rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us |
 | Supply power, idle | 6 mW or less | 2.30 mW | |
 | Start-up to OUT within 10 mV of IN | 10 ms or less | 3.0 ms | 3.8 ms (ss_hot) |
+| Model rise error against the transistors | within 15 % | +2.3 % | +4.0 % (ff_cold) |
+| Sequencer bench, failed checks of 144 | 0 | 0 | |
+| Sequencer reset test in Icarus, unknown outputs | 0 | 0 | |
+| Sequencer flow, worst setup and hold slack | 0 ns or more | 797.8 ns, 0.21 ns | |
+| Sequencer flow, routing and antenna violations | 0 | 0, 0 | |
 
 The project adds rows of its own, from the design review, at every corner unless stated.
 
@@ -62,9 +69,12 @@ The project adds rows of its own, from the design review, at every corner unless
 | OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 19.0 us (ss_hot) |
 | Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.595 pC | |
 | Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) |
+| Rise time of the Verilog-A model fitted at the corner | 25 ns or less | 11.6 ns | 13.7 ns (ss_hot) |
 
-The row on the return was added after that CI run, and its figures come from
-`signoff sim signoff/aegcsa.toml rfreturn --corner CORNER` on the same netlists.
+The model rows compare the Verilog-A channel, refitted at each corner from runs of each block alone, with the
+transistors on the pulse bench (model/README.md). The sequencer's bench drives the model through d_cosim and
+runs its cycle cases in Verilator, and its flow is the stock OpenROAD flow on sky130_fd_sc_hd at the kit's slow
+and fast Liberty corners (flow/).
 
 ### Rate limit
 
@@ -103,10 +113,22 @@ layouts are in doc/ (aegcsa_amp_layout.png, aegcsa_buffer_layout.png, aegcsa_fee
 Each block's shortest bench was also run at six crossings of the supply, temperature and passive ranges, outside
 CI (`make crossings`). No row of the specification missed there. The figures are in doc/crossings.md.
 
+### Planted faults
+
+Each configuration's faults check applies a planted patch from tests/faults/ to a copy, rebuilds it and reruns
+the row named. The four patches make five entries, and all five were caught in the CI run.
+
+| Fault | Patch | Row that fails |
+|---|---|---|
+| An injection bit drawn one unit short | inject_unit_short.patch | inject_charge |
+| The Miller capacitor four times too large, schematic and layout script | miller_cc_x4.patch | rise, and the model's model_rise |
+| One finger of the amp's input pair with its drain on the wrong net | amp_input_finger.patch | lvs of aegcsa_amp |
+| The phase counter ending one cycle early | phase_counter_early.patch | logic_bench |
+
 ### Open items
 
-The Verilog-A model, the sequencer's own bench and flow, and the planted faults that come with them are not built
-yet. They stand in `signoff/pending` with the rows that they serve, so the channel's verdict is SIGNOFF OPEN.
+signoff/pending is empty: every row of the specification is built and met, and every configuration ends SIGNOFF
+PASS in the CI run.
 
 ## Departures from the plan's budgets
 
@@ -119,7 +141,7 @@ These budgets bind no row of the specification. Each is stated as built, with th
   0.66 mA and the buffer 0.54 mA, against 1.0 and 0.6 mA (operating point of the schematic channel at tt, run
   outside the benches), and the enabled buffer pair has a gm of 2.8 mS against 3 mS (buffer bench, tt,
   extracted). The channel draws 2.30 mW (power bench, tt).
-- The sequencer has 19 flip-flops, against about 40, as counted by a Yosys synthesis run outside CI.
+- The sequencer has 19 flip-flops, against about 40, as counted by the synthesis of the flow run.
 
 ## Ports
 
@@ -135,13 +157,16 @@ These budgets bind no row of the specification. Each is stated as built, with th
 
 ## Use
 
-The project needs ngspice, xschem, Magic, Verilator, Python 3 and `signoff`, the sign-off command of this design flow.
-Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, xschem, Magic, Verilator, Icarus Verilog, OpenVAF, OpenROAD with OpenROAD-flow-scripts
+(in $FLOW_HOME), Python 3 and `signoff`, the sign-off command of this design flow. Only a run whose last line is
+SIGNOFF PASS is signed off.
 
 ```
 make pulse      # builds the netlists and the sequencer, then prints gain and rise time at tt
 make test       # tests of the measurement code, then signoff run on each configuration
 make crossings  # outside CI: every block's shortest bench at the crossing corners
+make datasheet-plots              # outside CI: the datasheet's curves at tt
+make model-linearity model-cdet   # outside CI: the model's records in doc/records
 ```
 
 `make test` is what `.ci/run` calls. `signoff sim signoff/aegcsa.toml BENCH --corner CORNER` runs one bench at one
@@ -155,8 +180,11 @@ corner.
 | spice/ | aegcsa_channel, the top, written by hand |
 | benches/ | one ngspice deck a bench, and `measure.py`, which reads their waveforms and prints the figures |
 | rtl/ | aegcsa_sequencer and its co-simulation wrapper |
+| tb/ | the sequencer's self-checking bench (Verilator, and d_cosim around the model) and reset test (Icarus) |
+| model/ | the Verilog-A channel, its default parameters, the model bench and its block decks |
+| flow/ | the sequencer's OpenROAD flow configuration, SDC and script |
 | layout/ | one Magic Tcl script a drawn block |
 | signoff/ | configurations of the channel and of each drawn block, the copy of the locked limits, and the open items |
 | crossings/ | configurations and corners of the crossing runs, and the script that reports them |
-| doc/ | design review, crossings, design notes, layout pictures and the script that makes them |
-| tests/ | tests of `measure.py`, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | datasheet, design review, crossings, design notes, records, plots and the scripts that make them |
+| tests/ | tests of the measurement code, the model fit, the logic logs and the flow reports, their inputs in tests/cases/, and planted faults in tests/faults/ |

@@ -1,0 +1,233 @@
+# aegcsa charge-sensitive preamplifier channel
+
+aegcsa is one channel of a charge-sensitive preamplifier (CSA) for a scintillator or silicon radiation detector,
+delivered as hard IP on the SKY130 1.8 V devices. Charge from the detector's near electrode is integrated on a
+0.917 pF feedback capacitor, so OUT steps down by about 1 mV/fC. A unity-gain buffer copies the CSA input onto
+the detector's far electrode through the coupling capacitor, and the 10 pF detector seen by the CSA shrinks by one
+minus the buffer gain. With a 10 pF detector the channel rises in 11.4 ns at the typical corner, against 43 ns
+with the bootstrap disabled. The bootstrapping follows *Integrated Circuit Design for Radiation Sensing and
+Hardening* (I. Kwon, 2015), chapter 3.
+
+A 4-bit array of 22 fF injection units and a small synchronous sequencer give the production tester a
+charge-injection test mode. The sequencer is delivered as SystemVerilog with a routed reference implementation.
+
+## Block diagram
+
+```
+                                  aegcsa_channel
+                           +-- aegcsa_feedback: Cf 0.917 pF || Rf PMOS ---------+
+   detector (application)  |                                                     |
+  F --+-- Cdet 10 pF --+   |                                                     |
+      +-- I(t) ------->+-- IN --> [-] aegcsa_amp --------------------------------+-- OUT --- 2 pF
+      |                    |      [+] VCM
+      |                    +--> aegcsa_buffer (IN, or VCM when BUF_EN is low) ---+
+      +-- 10 MOhm -- VDET                                                        |
+      +-- 100 pF ------------------------------------------------------ FAR <----+
+
+  INJ[3:0] --> aegcsa_inject (15 x 22 fF, two inverters a bit) --> IN
+  IREF --> aegcsa_bias (cascoded mirrors, VCM, Rf gate) --> every block
+  CLK, RST_N, TEST_EN --> aegcsa_sequencer --> INJ[3:0], DONE
+```
+
+Only Cc/(Cc + Cdet) = 100/110 of the detector's charge reaches Cf, because the rest stays on the detector in
+series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why Cf is 0.917 pF rather than 1 pF.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V, one domain for the analog blocks and the injection drivers |
+| IREF | in | reference current, 10 uA sourced into the pin |
+| IN | in | CSA input and near detector electrode, DC-coupled, quiescent at VCM |
+| OUT | out | charge output, quiescent at VCM, about -1 mV/fC |
+| FAR | out | buffer output, drives the far electrode through the coupling capacitor, quiescent at VCM in both modes |
+| BUF_EN | in | static 1.8 V logic, high enables the bootstrap, low holds FAR at VCM |
+| INJ0 to INJ3 | in | 1.8 V logic from the sequencer, a rising INJi injects 2^i x 22 fF x VDD into IN |
+
+| Sequencer port | Direction | Function |
+|---|---|---|
+| CLK | in | 1 MHz from the tester |
+| RST_N | in | asynchronous reset, active low |
+| TEST_EN | in | asynchronous from the tester, synchronised for both edges |
+| INJ[3:0] | out | registered code to the injection array |
+| DONE | out | registered, high from the end of the sequence until TEST_EN falls |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.71 to 1.89 V |
+| Temperature | -40 to 85 C |
+| Reference current IREF | 10 uA |
+| Detector | 10 pF, biased through 10 MOhm, far electrode coupled to FAR by 100 pF |
+| Load on OUT | 2 pF |
+| Stray capacitance at FAR | small against 1 pF (see Stray capacitance at FAR) |
+| Input charge | 0.06 to 0.6 pC, of the sign that steps OUT down |
+| Mean detector current into IN | below 4.1 nA at every corner (see Rate limit) |
+
+## Characteristics
+
+Every figure in this section comes from the CI run of `signoff run signoff/aegcsa.toml` (`make test`) unless stated.
+In that run the amplifier, buffer and feedback network are drawn and extracted (capacitance only) and the bias
+and injection blocks are schematics; the column Source marks such figures as extracted. signoff itself labels a
+run with any schematic block "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C, resistors and capacitors high), ss_hot (ss, 1.71 V, 85 C, high) and ff_cold (ff, 1.89 V, -40 C, low).
+Mismatch runs use 20 fixed seeds of the pulse bench and 10 of the test-mode bench at tt.
+
+| Row | Limit | tt | Worst (corner) | Source |
+|---|---|---|---|---|
+| Charge gain, 0.06 to 0.6 pC, bootstrap on | 0.85 to 1.15 mV/fC | 0.987 to 0.988 mV/fC | 0.880 (ss_cold), 1.115 (ff_cold) | extracted |
+| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.986 to 0.989 mV/fC | | extracted |
+| Rise time 10-90 %, 0.6 pC as 300 uA for 2 ns | 25 ns or less | 11.35 ns | 13.65 ns (ss_hot) | extracted |
+| Rise time, bootstrap on over off | 0.5 or less | 0.266 | 0.291 (ss_cold) | extracted |
+| ENC estimate, 10 kHz to 100 MHz, bootstrap on | 8000 e rms or less | 2796 e | 3164 e (ss_hot) | extracted |
+| Phase margin, CSA loop, bootstrap on | 50 deg or more | 110 deg | 104 deg (ss_cold) | extracted |
+| Phase margin, CSA loop, bootstrap off | 50 deg or more | 101 deg | 99 deg (ff_cold) | extracted |
+| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 92 deg (ff_cold) | extracted |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.26 % | 0.59 % (ff_cold) | extracted, with the RTL |
+| Test-mode peak error with mismatch | within 5 % | -0.10 to 0.36 % | | extracted, with the RTL |
+| DONE after the rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us | extracted, with the RTL |
+| Supply power, idle, bootstrap on | 6 mW or less | 2.30 mW | | extracted |
+| Start-up to OUT within 10 mV of IN | 10 ms or less | 2.95 ms | 3.81 ms (ss_hot) | extracted |
+| Model rise error against the transistors | within 15 % | +2.3 % | +4.0 % (ff_cold) | model against extracted |
+| Sequencer bench, failed checks | 0 | 0 of 144 | | RTL with the model |
+| Sequencer reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
+| Sequencer setup slack, slow and fast, 5 % derate | 0 ns or more | 797.8 ns | | routed sequencer |
+| Sequencer hold slack, slow and fast, 5 % derate | 0 ns or more | 0.21 ns (fast) | | routed sequencer |
+| Sequencer routing and antenna violations | 0 | 0 and 0 | | routed sequencer |
+
+The two stretch rows are met at every corner in the same run.
+
+| Stretch row | Goal | tt | Worst (corner) | Source |
+|---|---|---|---|---|
+| Rise time 10-90 % | 15 ns or less | 11.35 ns | 13.65 ns (ss_hot) | extracted |
+| ENC estimate | 5000 e rms or less | 2796 e | 3164 e (ss_hot) | extracted |
+
+The ENC is an estimate: the output noise of a .noise analysis from 10 kHz to 100 MHz, divided by the charge gain
+measured in the same deck, with no shaper. The same run holds the design's own rows.
+
+| Design row | Limit | tt | Worst (corner) | Source |
+|---|---|---|---|---|
+| Overshoot of the enabled CSA loop at 0.06 pC | 2 % or less | 0.23 % | 0.36 % (ff_cold) | extracted |
+| One minus the buffer gain at the CSA crossover | 5 % or less | 2.95 % | 3.43 % (ss_hot) | extracted |
+| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 39 mV (ss_hot) | extracted |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 19.0 us (ss_hot) | extracted |
+| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) | extracted |
+| Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.595 pC | | extracted amp, schematic injection |
+| Rise time of the model fitted at the corner | 25 ns or less | 11.61 ns | 13.71 ns (ss_hot) | model |
+
+The model's gain from 0.01 to 0.7 pC stays within 0.43 % of a straight line (0.983 to 0.987 mV/fC, model with
+its tt fit, `make model-linearity`, doc/records/model_linearity.csv). The transistors were not run over that
+range.
+
+## Rate limit
+
+Rf is a long-channel PMOS biased in weak inversion, so it is a resistor only for small steps (7.4 MOhm at tt by
+the model's fit). A full-scale step returns at Rf's current limit of a few nA, and because the near electrode is
+DC-coupled to IN, the same limit bounds the detector's mean current. The table gives the time until OUT is back
+within 10 mV of its baseline, and the mean detector current at which OUT's quiescent level has dropped by 0.1 V,
+which still leaves room below it for a 0.6 pC step (rfreturn bench in the CI run, extracted).
+
+| Corner | Return after 0.06 pC | Return after 0.6 pC | Largest mean current | Rate of 0.6 pC pulses |
+|---|---|---|---|---|
+| tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz |
+| ss_cold | 17.7 us | 114 us | 4.5 nA | 7.5 kHz |
+| ss_hot | 21.5 us | 127 us | 4.1 nA | 6.9 kHz |
+| ff_cold | 13.2 us | 84 us | 5.9 nA | 9.8 kHz |
+
+## Detector capacitance
+
+The rise grows with the detector capacitance much more slowly with the bootstrap on, and the gain falls as
+100/(100 + Cdet) of the charge reaches Cf. Transistor points at 1, 10 and 30 pF lie beside the model's curves
+(tt, `make model-cdet`, doc/records/model_cdet.csv).
+
+| Detector | Rise, on | Rise, off | Gain, on | Source |
+|---|---|---|---|---|
+| 1 pF | 7.48 ns | 11.41 ns | 1.074 mV/fC | extracted |
+| 10 pF | 11.35 ns | 42.71 ns | 0.988 mV/fC | extracted |
+| 30 pF | 22.17 ns | 94.95 ns | 0.832 mV/fC | extracted |
+
+With the bootstrap on, the rise stays below 25 ns up to 30 pF, but above about 27 pF the gain at tt falls
+below 0.85 mV/fC (model, 0.867 mV/fC at 25 pF and 0.834 at 30 pF).
+
+![Rise time against detector capacitance](datasheet_rise_cdet.png)
+
+## Stray capacitance at FAR
+
+The buffer restores FAR through its transconductance, and board capacitance at FAR is not bootstrapped. It slows
+the rise and makes the enabled loop ring, so the peak overshoots the settled step. The settled gain does not
+move. Keep FAR's stray well below 1 pF where the peak is read as the charge.
+
+| Stray at FAR | Rise 10-90 % | Overshoot |
+|---|---|---|
+| none | 11.4 ns | 0.3 % |
+| 2 pF | 11.9 ns | 3.8 % |
+| 5 pF | 14.4 ns | 9.5 % |
+| 10 pF | 17.6 ns | 13.5 % |
+| 20 pF | 21.7 ns | 15.5 % |
+
+These figures are from doc/plots/far_stray.sp at tt, extracted, run by `make datasheet-plots`
+(doc/records/far_stray.md).
+
+## Test mode
+
+On a rising TEST_EN the sequencer steps the code from 1 to 15. Each code is held on INJ[3:0] for 20 clock cycles
+and cleared for 20 more, and then DONE rises. Only the bits of the current code move, so every rising edge
+injects k x 22 fF x VDD into IN and steps OUT down by about k x 43 mV at 1.8 V. The falling edge lifts OUT by the
+same step, from wherever Rf's return has brought it. The peak of each response is read from the baseline just
+before its rising edge, and the code's peak is compared with k/15 of code 15's.
+
+| Event | Clock cycle |
+|---|---|
+| TEST_EN rises | 0 (asynchronous) |
+| INJ = 1 | third rising clock edge after TEST_EN rises (2 to 3 cycles later) |
+| INJ = k | 40 (k - 1) cycles after INJ = 1, for 20 cycles |
+| DONE rises | 600 cycles after INJ = 1 |
+| INJ and DONE clear | third rising clock edge after TEST_EN falls |
+
+At 1 MHz DONE comes 602 to 603 us after TEST_EN rises (602.25 us in the test-mode bench). TEST_EN passes a
+two-flop synchroniser on both edges, so INJ and DONE move only on clock edges, and a low of TEST_EN that spans
+no rising clock edge may be missed. A new sequence needs a synchronised low and then a high. RST_N clears the
+synchroniser, so a TEST_EN that is already high when RST_N is released starts a sequence. A low RST_N in the
+middle of a code clears INJ at once.
+
+![Test sequence](datasheet_testmode.png)
+
+## Behavioural model
+
+model/aegcsa_channel.va is a continuous-time Verilog-A model of the channel for OpenVAF, with the ports of the
+channel less IREF. Its default parameters are the fit at tt. The model bench refits it at each corner from runs of
+each block alone and compares it with the transistors on the pulse bench (model rise error above). The equations,
+parameters and limits of the model are described in model/README.md. It makes no noise.
+
+## Layout
+
+The amplifier, buffer and feedback network are drawn by one Magic Tcl script each in layout/. Each passes DRC
+(Magic's full rules and the kit's KLayout deck) and LVS in its own signoff configuration, with one row on that
+block alone at the four corners. The CI run gives SIGNOFF PASS for all three.
+
+| Block | Area | Own row | tt | Worst (corner) |
+|---|---|---|---|---|
+| aegcsa_amp | 1465 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 180 MHz | 159 MHz (ss_hot) |
+| aegcsa_buffer | 1890 um2 | one minus the buffer gain at 10 MHz with the detector on FAR, 5 % or less | 4.19 % | 4.65 % (ss_hot) |
+| aegcsa_feedback | 679 um2 | extracted IN to OUT capacitance over a kit MIM of 21.25 um square, 0.99 to 1.01 | 1.0014 | 1.0073 (ff_cold) |
+
+The input pairs of the amplifier and of both halves of the buffer are common-centroid ABBA rows with a dummy at
+each end and a guard ring. Cf is one MIM plate of 20.81 um square with its bottom plate on OUT, and extraction
+adds 39 fF between its own terminals, so the extracted IN to OUT capacitance is 0.917 pF at tt. The bias and
+injection blocks are not drawn. The sequencer's reference implementation is 60 x 60 um on sky130_fd_sc_hd
+(flow/).
+
+![aegcsa_amp](aegcsa_amp_layout.png)
+![aegcsa_buffer](aegcsa_buffer_layout.png)
+![aegcsa_feedback](aegcsa_feedback_layout.png)
+
+## Curves
+
+Each curve is at tt with the amplifier, buffer and feedback extracted, made by `make datasheet-plots`.
+
+![Pulse response at 0.06, 0.2 and 0.6 pC, bootstrap on and off](datasheet_pulse.png)
+
+![Loop gains of the CSA loop, bootstrap on and off, and of the buffer loop](datasheet_loops.png)
+
+![Output noise density, bootstrap on and off](datasheet_noise.png)
