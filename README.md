@@ -41,7 +41,7 @@ ss_cold, ss_hot and ff_cold, with 20 mismatch samples of the pulse bench and 10 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.987 to 0.988 | 0.880 (ss_cold), 1.115 (ff_cold) |
-| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.985 to 0.989 | |
+| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.986 to 0.989 | |
 | Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.4 ns | 13.7 ns (ss_hot) |
 | Rise time, bootstrap on over off | 0.5 or less | 0.266 | 0.291 (ss_cold) |
 | ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2796 e | 3164 e (ss_hot) |
