@@ -322,7 +322,7 @@ class Runner:
 
 
 def spice_init(folder):
-    """The same start-up as signoff gives its own decks for this kit, and the model."""
+    """The kit's ngspice start-up settings (libs.tech/ngspice/spinit), and the model."""
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nosdi {OSDI}\n")
 
 
