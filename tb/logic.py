@@ -14,6 +14,10 @@ from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 CYCLE_BENCH = ROOT / "build/tb/verilator/Vaegcsa_sequencer_tb"
 RESET_TEST = ROOT / "build/tb/aegcsa_sequencer_reset.vvp"
 MODEL = ROOT / "build/model/aegcsa_channel.osdi"
@@ -122,23 +126,11 @@ def read_reset(path):
 # co-simulation around the channel model
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = [line for line in read_log(path) if line.strip()]
-    if not lines:
-        raise LogicError(f"{path}: empty")
-    names = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise LogicError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-        if len(row) != len(names):
-            raise LogicError(f"{path}:{number}: {len(row)} columns, the header has {len(names)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise LogicError(f"{path}: fewer than two rows")
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    """Columns of a wrdata file, read as the benches read theirs."""
+    try:
+        return measure.read_table(path)
+    except measure.MeasureError as error:
+        raise LogicError(str(error)) from None
 
 
 def crossings(time, values, level):
@@ -153,14 +145,10 @@ def crossings(time, values, level):
 
 
 def value_at(time, values, when):
-    index = bisect.bisect_left(time, when)
-    if index == 0:
-        return values[0]
-    if index >= len(time):
-        return values[-1]
-    span = time[index] - time[index - 1]
-    share = (when - time[index - 1]) / span if span > 0 else 1.0
-    return values[index - 1] + share * (values[index] - values[index - 1])
+    try:
+        return measure.value_at(time, values, when)
+    except measure.MeasureError as error:
+        raise LogicError(str(error)) from None
 
 
 def lowest(time, values, start, stop):
