@@ -17,7 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
-WORK = ROOT / "build" / "flow"
+# signoff gives each run a folder of its own; run by hand, the flow works in build/flow
+WORK = Path(os.environ["SIGNOFF_DIR"]) / "orfs" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
 DESIGN = "aegcsa_sequencer"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
