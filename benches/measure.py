@@ -378,7 +378,59 @@ def rfreturn(folder, small_edge=10e-6, large_edge=110e-6, headroom=0.1, full_sca
     return figures
 
 
-BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle}
+def pileup(folder, first_edge=10e-6, charge=0.6e-12, window_length=300e-9):
+    """Gain of a 0.6 pC pulse and of a second one a gap later, each read from the
+    baseline just before its own edge."""
+    figures = []
+    first = None
+    for gap in (30e-6, 50e-6):
+        name = f"{gap * 1e6:.0f}us"
+        table = read_table(folder / f"pileup_{name}.txt")
+        time, out = table["time"], table["v(out)"]
+        gains = []
+        for edge in (first_edge, first_edge + gap):
+            step = step_response(time, out, edge, edge + window_length)
+            if not step["falling"]:
+                raise MeasureError(f"pileup_{name}: OUT rises after {edge:g}, the channel must invert")
+            gains.append(step["amplitude"] / charge * 1e-12)
+        if first is None:
+            first = gains[0]
+            figures.append(("gain_first_mv_fc", first))
+        figures += [(f"gain_{name}_mv_fc", gains[1]), (f"ratio_{name}", gains[1] / gains[0])]
+    return figures
+
+
+def gain_db(frequency, values, at):
+    """Magnitude in dB of a complex response at one frequency, interpolated on a log axis."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep ({frequency[0]:g} to {frequency[-1]:g})")
+    logs = [math.log10(f) for f in frequency]
+    magnitudes = [20 * math.log10(abs(value)) if value != 0 else -400.0 for value in values]
+    return value_at(logs, magnitudes, math.log10(at))
+
+
+def supply(folder, step_time=10e-6, span=30e-6):
+    table = read_table(folder / "supply_ac.txt")
+    frequency = table["frequency"]
+    figures = []
+    for name, column in (("out", "v(out)"), ("vcm", "vcm")):
+        values = table[column]
+        if not isinstance(values[0], complex):
+            raise MeasureError(f"supply_ac: {column} is not a complex response")
+        figures.append((f"vdd_to_{name}_10khz_db", gain_db(frequency, values, 10e3)))
+        figures.append((f"vdd_to_{name}_1mhz_db", gain_db(frequency, values, 1e6)))
+
+    table = read_table(folder / "supply_step.txt")
+    time, out = table["time"], table["v(out)"]
+    base = value_at(time, out, step_time - 0.1e-6)
+    _, after = window(time, out, step_time, step_time + span)
+    move = max((value - base for value in after), key=abs)
+    figures.append(("step_out_mv", 1000 * move))
+    figures.append(("step_out_abs_mv", 1000 * abs(move)))
+    return figures
+
+
+BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply}
 
 
 def main(argv):

@@ -332,3 +332,110 @@ def test_return_without_the_sweep_fails(tmp_path):
     (tmp_path / "rfleak.txt").unlink()
     with pytest.raises(MeasureError):
         measure.rfreturn(tmp_path)
+
+
+# pile-up
+
+def pileup_tables(path, first=0.6, second_30=0.57, second_50=0.6, tau=5e-9, slope=6e3):
+    for gap, second in ((30e-6, second_30), (50e-6, second_50)):
+        edges = ((10e-6, first), (10e-6 + gap, second))
+        stop = 10.5e-6 + gap
+        coarse = [index * 100e-9 for index in range(int(stop / 100e-9) + 1)]
+        fine = [edge + index * 0.5e-9 for edge, _ in edges for index in range(-20, 800)]
+        rows = []
+        for t in sorted(set(coarse + fine)):
+            out = 0.95
+            for edge, amplitude in edges:
+                if t > edge:
+                    # linear return at rf's current limit, never past the baseline
+                    out -= max(0.0, amplitude * (1 - math.exp(-(t - edge) / tau)) - slope * (t - edge))
+            rows.append((t, out))
+        write_table(path / f"pileup_{gap * 1e6:.0f}us.txt", ["time", "v(out)"], rows)
+
+
+def test_pileup_ratios_from_each_baseline(tmp_path):
+    pileup_tables(tmp_path)
+    figures = dict(measure.pileup(tmp_path))
+    assert figures["gain_first_mv_fc"] == pytest.approx(1.0, rel=0.01)
+    assert figures["ratio_30us"] == pytest.approx(0.95, rel=0.005)
+    assert figures["ratio_50us"] == pytest.approx(1.0, rel=0.005)
+
+
+def test_pileup_second_pulse_larger_reads_above_one(tmp_path):
+    pileup_tables(tmp_path, first=0.3, second_30=0.6, second_50=0.15)
+    figures = dict(measure.pileup(tmp_path))
+    assert figures["gain_first_mv_fc"] == pytest.approx(0.5, rel=0.01)
+    assert figures["ratio_30us"] == pytest.approx(2.0, rel=0.01)
+    assert figures["ratio_50us"] == pytest.approx(0.5, rel=0.01)
+
+
+def test_pileup_rising_step_fails(tmp_path):
+    pileup_tables(tmp_path, second_50=-0.1)
+    with pytest.raises(MeasureError):
+        measure.pileup(tmp_path)
+
+
+def test_pileup_missing_run_fails(tmp_path):
+    pileup_tables(tmp_path)
+    (tmp_path / "pileup_50us.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.pileup(tmp_path)
+
+
+# supply rejection
+
+def supply_tables(path, out_gain=0.4, corner=100e3, vcm_gain=0.05, moves=(-0.008, 0.003), stop=10e6):
+    rows = []
+    for index in range(int(round(20 * math.log10(stop / 1e3))) + 1):
+        f = 1e3 * 10 ** (index / 20)
+        out = out_gain / complex(1, f / corner)
+        rows.append((f, out.real, out.imag, vcm_gain, 0.0))
+    write_table(path / "supply_ac.txt", ["frequency", "v(out)", "v(out)", "vcm", "vcm"], rows)
+    step = []
+    for index in range(4001):
+        t = index * 10e-9
+        out = 0.95
+        if t > 10e-6:
+            out += moves[0] * math.exp(-(t - 10e-6) / 5e-6) + moves[1] * (1 - math.exp(-(t - 10e-6) / 20e-6))
+        step.append((t, out))
+    write_table(path / "supply_step.txt", ["time", "v(out)"], step)
+
+
+def test_supply_gains_and_step(tmp_path):
+    supply_tables(tmp_path)
+    figures = dict(measure.supply(tmp_path))
+    assert figures["vdd_to_out_10khz_db"] == pytest.approx(20 * math.log10(0.4 / abs(complex(1, 0.1))), abs=0.05)
+    assert figures["vdd_to_out_1mhz_db"] == pytest.approx(20 * math.log10(0.4 / abs(complex(1, 10))), abs=0.05)
+    assert figures["vdd_to_vcm_10khz_db"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
+    assert figures["step_out_mv"] < 0
+    assert figures["step_out_abs_mv"] == pytest.approx(abs(figures["step_out_mv"]))
+    assert 6.5 < figures["step_out_abs_mv"] < 8.0
+
+
+def test_supply_step_keeps_the_larger_move_of_either_sign(tmp_path):
+    supply_tables(tmp_path, moves=(-0.002, 0.012))
+    figures = dict(measure.supply(tmp_path))
+    assert figures["step_out_mv"] > 0
+    assert 8.0 < figures["step_out_mv"] < 12.0
+
+
+def test_supply_sweep_short_of_1mhz_fails(tmp_path):
+    supply_tables(tmp_path, stop=500e3)
+    with pytest.raises(MeasureError):
+        measure.supply(tmp_path)
+
+
+def test_supply_real_column_fails(tmp_path):
+    supply_tables(tmp_path)
+    text = (tmp_path / "supply_ac.txt").read_text().split("\n")
+    text[0] = "frequency v(out) v(out) vcm other"
+    (tmp_path / "supply_ac.txt").write_text("\n".join(text))
+    with pytest.raises(MeasureError):
+        measure.supply(tmp_path)
+
+
+def test_supply_garbled_step_fails(tmp_path):
+    supply_tables(tmp_path)
+    (tmp_path / "supply_step.txt").write_text("time v(out)\n0 0.95\n1e-6 nan?\n")
+    with pytest.raises(MeasureError):
+        measure.supply(tmp_path)
