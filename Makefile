@@ -19,7 +19,7 @@ all: tools netlists cosim model tb layout
 tools:
 	@for tool in ngspice xschem verilator iverilog vvp magic openvaf openroad signoff python3; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
-	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
+	@python3 -c 'import pytest, numpy, scipy' 2>/dev/null || python3 -m pip install --quiet pytest numpy scipy
 	@mkdir -p $(HOME)/.xschem
 
 # schematics

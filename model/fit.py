@@ -11,6 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+from scipy.optimize import least_squares, minimize_scalar
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -60,38 +63,13 @@ PULSE = {"charge": 0.6e-12, "cdet": 10e-12, "enable": 1, "stop": 300e-9}
 
 # solvers
 
-def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if rows[pivot][column] == 0:
-            raise MeasureError("singular system in a fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(size):
-            if row != column:
-                share = rows[row][column] / rows[column][column]
-                rows[row] = [a - share * b for a, b in zip(rows[row], rows[column])]
-    return [rows[index][size] / rows[index][index] for index in range(size)]
-
-
-def golden_minimum(function, low, high, steps=80):
-    """Minimum of a function of one variable that has one minimum between low and high."""
-    ratio = (math.sqrt(5) - 1) / 2
-    a, b = low, high
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    fc, fd = function(c), function(d)
-    for _ in range(steps):
-        if fc < fd:
-            b, d, fd = d, c, fc
-            c = b - ratio * (b - a)
-            fc = function(c)
-        else:
-            a, c, fc = c, d, fd
-            d = a + ratio * (b - a)
-            fd = function(d)
-    return (a + b) / 2
+def log_minimum(function, low, high):
+    """Positive value between low and high at which a function of its logarithm, with one minimum there, is least."""
+    result = minimize_scalar(function, bounds=(math.log(low), math.log(high)), method="bounded",
+                             options={"xatol": 1e-10, "maxiter": 500})
+    if not result.success:
+        raise MeasureError(f"no minimum found between {low:g} and {high:g}: {result.message}")
+    return math.exp(result.x)
 
 
 # fits
@@ -121,47 +99,32 @@ def amplifier_fit(frequency, gain, stop_gain=0.3):
     corner = crossing(frequency, [abs(g) for g in gain], a0 / math.sqrt(2), frequency[0], frequency[-1], falling=True)
 
     # logarithms of a0, f1, fz, f2 and f3, and the sign that each factor takes in the logarithm of the gain
-    signs = [-1, 1, -1, -1]
+    signs = numpy.array([-1, 1, -1, -1])
+    band_frequency = numpy.array([f for f, _ in band])
+    band_logarithm = numpy.log(numpy.array([g for _, g in band]))
 
-    def errors(logs):
-        jacobian, residual = [], []
-        for f, g in band:
-            ratios = [1j * f / math.exp(value) for value in logs[1:]]
-            model = logs[0] + sum(sign * cmath.log(1 + ratio) for sign, ratio in zip(signs, ratios))
-            error = cmath.log(g) - model
-            error = complex(error.real, (error.imag + math.pi) % (2 * math.pi) - math.pi)
-            slopes = [1] + [-sign * ratio / (1 + ratio) for sign, ratio in zip(signs, ratios)]
-            jacobian += [[z.real for z in slopes], [z.imag for z in slopes]]
-            residual += [error.real, error.imag]
-        return jacobian, residual
+    def ratios(logs):
+        return 1j * band_frequency[:, None] / numpy.exp(logs[1:])
+
+    def residual(logs):
+        error = band_logarithm - logs[0] - numpy.log1p(ratios(logs)) @ signs
+        phase = numpy.mod(error.imag + math.pi, 2 * math.pi) - math.pi
+        return numpy.concatenate([error.real, phase])
+
+    def jacobian(logs):
+        slopes = numpy.full((len(band), 5), -1, dtype=complex)
+        slopes[:, 1:] = signs * ratios(logs) / (1 + ratios(logs))
+        return numpy.concatenate([slopes.real, slopes.imag])
 
     floor, ceiling = math.log(2 * corner), math.log(100 * top)
-    logs = [math.log(a0), math.log(corner), math.log(top), math.log(2 * top), math.log(3 * top)]
-    jacobian, residual = errors(logs)
-    cost = sum(r * r for r in residual)
-    damping = 1e-3
-    for _ in range(500):
-        normal = [[sum(row[i] * row[j] for row in jacobian) for j in range(5)] for i in range(5)]
-        gradient = [sum(row[i] * r for row, r in zip(jacobian, residual)) for i in range(5)]
-        while True:
-            damped = [[value * (1 + damping) if i == j else value for j, value in enumerate(row)] for i, row in enumerate(normal)]
-            step = solve(damped, gradient)
-            trial = [value + change for value, change in zip(logs, step)]
-            trial[2:] = [min(max(value, floor), ceiling) for value in trial[2:]]
-            trial_jacobian, trial_residual = errors(trial)
-            trial_cost = sum(r * r for r in trial_residual)
-            if trial_cost <= cost:
-                break
-            damping *= 4
-            if damping > 1e12:
-                break
-        if damping > 1e12 or cost - trial_cost <= 1e-9 * cost:
-            break
-        logs, jacobian, residual, cost = trial, trial_jacobian, trial_residual, trial_cost
-        damping = max(damping / 3, 1e-9)
-        if cost < 1e-12 * len(residual):
-            break
-    rms = math.sqrt(cost / len(residual))
+    start = [math.log(a0), math.log(corner), math.log(top), math.log(2 * top), math.log(3 * top)]
+    bounds = ([-numpy.inf, -numpy.inf, floor, floor, floor], [numpy.inf, numpy.inf, ceiling, ceiling, ceiling])
+    result = least_squares(residual, start, jac=jacobian, bounds=bounds, method="trf", ftol=1e-12, xtol=1e-12,
+                           gtol=1e-12, max_nfev=2000)
+    if result.status < 1:
+        raise MeasureError(f"amplifier fit did not converge: {result.message}")
+    logs, cost = result.x, 2 * result.cost
+    rms = math.sqrt(cost / (2 * len(band)))
     if rms > 0.2:
         raise MeasureError(f"amplifier fit leaves an rms error of {rms:.3f} in the logarithm of the gain")
     f2, f3 = sorted(math.exp(value) for value in logs[3:])
@@ -196,11 +159,13 @@ def limited_fit(voltage, current, slope):
     if largest == 0 or slope <= 0:
         raise MeasureError("no current to fit a limit to")
 
+    voltage, current = numpy.asarray(voltage), numpy.asarray(current)
+
     def cost(logarithm):
         limit = math.exp(logarithm)
-        return sum((i - limit * math.tanh(slope * v / limit)) ** 2 for v, i in zip(voltage, current))
+        return numpy.sum((current - limit * numpy.tanh(slope * voltage / limit)) ** 2)
 
-    return math.exp(golden_minimum(cost, math.log(largest / 100), math.log(largest * 100)))
+    return log_minimum(cost, largest / 100, largest * 100)
 
 
 def exponential_fit(voltage, current, resistance):
@@ -212,11 +177,13 @@ def exponential_fit(voltage, current, resistance):
     if min(i for _, i in points) <= 0:
         raise MeasureError("the current changes sign on the exponential side")
 
+    voltage, current = numpy.array(points).T
+
     def cost(logarithm):
         knee = math.exp(logarithm)
-        return sum((math.log(i) - math.log(knee / resistance * math.expm1(v / knee))) ** 2 for v, i in points)
+        return numpy.sum((numpy.log(current) - numpy.log(knee / resistance * numpy.expm1(voltage / knee))) ** 2)
 
-    return math.exp(golden_minimum(cost, math.log(0.005), math.log(1.0)))
+    return log_minimum(cost, 0.005, 1.0)
 
 
 def slope_at_zero(voltage, current):
@@ -279,7 +246,7 @@ def slew_scale(ratio, tolerance=0.005, steps=16):
 
 def injected_charge(time, current):
     """Charge carried by a current over the whole run, by the trapezoid rule."""
-    return sum((t1 - t0) * (i0 + i1) / 2 for t0, t1, i0, i1 in zip(time, time[1:], current, current[1:]))
+    return float(numpy.trapezoid(current, time))
 
 
 def rise_error(model_rise, transistor_rise):
