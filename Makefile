@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists cosim model model-defaults model-linearity model-cdet tb layout layout-plots datasheet-plots pulse flow crossings signoff check test clean
+.PHONY: all tools netlists cosim model model-defaults model-linearity model-cdet noise-poly tb layout layout-plots datasheet-plots pulse flow crossings signoff check test clean
 
 all: tools netlists cosim model tb layout
 
@@ -110,6 +110,14 @@ model-linearity model-cdet: model-%: all
 	rm -rf build/model/$*
 	signoff sim model/records.toml $* --corner tt --samples 0 --out build/model/$*
 	cp build/model/$*/spec/$*/tt/model_$*.csv doc/records/
+
+# noise of the kit's poly resistors against plain ones of their values, outside ci
+noise-poly: all
+	@mkdir -p doc/records
+	rm -rf build/noise_poly
+	signoff sim benches/noise_poly.toml noise_poly --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/noise_poly
+	python3 benches/noise_poly.py record doc/records/noise_poly.csv \
+		$(addprefix build/noise_poly/spec/noise_poly/,tt ss_hot ss_cold ff_cold)
 
 # main job: pulse response at the typical corner
 pulse: all
