@@ -173,3 +173,86 @@ was drawn, and cases 18 to 21 with the model, the sequencer's bench and the plan
      - Each has tests with a known answer tight enough to catch a factor of 2 or a swapped sign or edge, and a
        missing or garbled input that must fail.
      - tests/test_measure.py, tests/test_model.py, tests/test_logic.py, tests/test_flow.py
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel, with the amplifier, buffer and feedback extracted, was run on cases that its benches did
+not hold, and its waveforms and extracted netlists were read (cases 22 to 24 and 28). The plan for the next work
+was then read, with the specification and the landed channel, by a reviewer who had no part in it and who ran
+check decks in a copy (cases 25 to 27). Cases 25 and 26 concern a change of Rf that was withdrawn before it was
+built, so nothing in the project carries it; their rows say which runs would show the fault again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Rf in weak inversion returns a full-scale step at 5 to 7 nA, so a second 0.6 pC pulse 30 us after the
+       first reads 4.8 % low at tt and 7.7 % low at ff_cold, because OUT has come back by only a third and the
+       second step runs into OUT's lower rail. 50 us after the first it reads within 0.7 %.
+     - moderate
+     - Rf stays the replica-biased device (case 25 shows why a triode device is worse). The pile-up figures go
+       in the datasheet beside the rate limit, and a row holds the gain of the second pulse 50 us after the
+       first within 2 % of the first's. A faster return needs a current set by the bias block and is later
+       work.
+     - pileup ``ratio_30us`` and ``ratio_50us`` at every corner (row pileup on the 50 us ratio)
+   * - 23
+     - A 20 mV step on VDD with 10 ns edges moved OUT by -7.95 mV at tt and -7.4 mV at ss_hot, about 7 fC at
+       the input or fourteen times the ENC, and no bench measured supply rejection.
+     - moderate
+     - A supply bench prints OUT's largest move within 30 us of the step and the gain from VDD to OUT and to
+       VCM at 10 kHz and 1 MHz, and a row holds the step at 10 mV. The step enters through the buffer, whose
+       output follows its supply by -27.6 dB and reaches IN through the detector; longer mirror and pair
+       devices gained at most 6 dB, so the buffer was left as it is (note supply-buffer-rejection).
+     - supply ``step_out_abs_mv`` at every corner (row supply_step), ``vdd_to_out_*_db`` and
+       ``vdd_to_vcm_*_db``
+   * - 24
+     - The bias and injection blocks were schematics, so the channel's gain, rise and ENC were judged on a mix
+       of extracted and schematic blocks, and the 15 MIM units and their wiring on IN, the most sensitive
+       node, were never extracted.
+     - serious
+     - aegcsa_bias and aegcsa_inject are drawn by one Magic script each and listed with their layouts, so
+       every bench of the channel simulates all five blocks extracted. Each has a configuration of kind
+       analog with one row on the block alone. The channel drawn as one macro with its LEF is later work.
+     - analog configurations aegcsa_bias and aegcsa_inject (drc, lvs and their rows); every row of the
+       channel's configuration
+   * - 25
+     - A planned triode Rf (lvt PMOS, W 0.42 um, L 100 um, gate at VSS) keeps its n-well at VDD, so at
+       ss_cold it reads 46 to 49 MOhm and 1 to 2 nA at 0.3 V. The second pile-up pulse then reads
+       0.68 mV/fC, OUT stays 110 to 279 mV off IN through the toggle window, and the well becomes a supply
+       path into IN.
+     - serious
+     - The change was withdrawn before it was built. Rf stays the replica-biased device.
+     - nothing built; any later change of Rf is rerun on rfreturn, pileup and toggle at ss_cold
+   * - 26
+     - VRF also gates VCM's filter. Pulling VRF low for a different Rf puts the filter in strong inversion,
+       so VDD reaches VCM at -5.5 dB at 10 kHz instead of -22.9 dB and OUT moves by +12.8 mV 10 us after a
+       20 mV supply step.
+     - serious
+     - Withdrawn with case 25. A later change of VRF gives the filter its own gate net.
+     - supply ``vdd_to_vcm_10khz_db`` at every corner
+   * - 27
+     - A drawn 3.17 um injection unit extracts 22.04 fF plus about 1.15 fF between its own plates, so code 15
+       would read about 0.626 pC against the 0.6077 pC limit, and twenty dummy units with their top plates on
+       IN would add about 0.45 pF there and slow the rise at ss_hot from 13.7 to 15.2 ns.
+     - serious
+     - The unit is sized from its extracted total, and the dummies' plates are tied off away from IN.
+       inject_charge is judged on the extracted array.
+     - inject ``q_code15_pc`` (row inject_charge) and the array's own row on bit 3 against bit 0, extracted;
+       pulse ``rise_ns`` at ss_hot
+   * - 28
+     - The kit's res_high_po_0p35 was seen silent in ngspice's .noise, which would leave the amplifier's
+       nulling resistor and the bias block's poly resistors out of the ENC estimate.
+     - moderate
+     - A run outside CI replaces every poly resistor of the channel by a plain resistor of the value that the
+       kit's model gives at the corner, and once more by a silent one, and reruns the noise bench. The case
+       holds only for the kit's ngspice library: under the combined models that every bench loads, the poly
+       resistor makes the thermal noise of its value, so ``enc_e`` already includes it. The poly resistors add
+       3 to 7 electrons to the ENC (note poly-resistor-noise).
+     - ``make noise-poly`` and its record doc/records/noise_poly.csv; noise ``enc_e`` in CI
