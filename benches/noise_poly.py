@@ -239,8 +239,8 @@ def alone(total, without):
 HEAD = ("# written by benches/noise_poly.py through make noise-poly (signoff sim benches/noise_poly.toml noise_poly"
         " --corner tt,ss_hot,ss_cold,ff_cold --samples 0). ENC of the noise bench with the kit's poly resistors (kit),"
         " with plain resistors of their values at the corner in their place (plain), and with those plain resistors"
-        " silent (quiet). The amplifier, buffer and feedback are extracted by Magic (capacitance only), the bias and"
-        " injection blocks are schematics, and the plain resistors leave out the kit's poly-to-body capacitance.")
+        " silent (quiet). Each block is simulated as signoff/aegcsa.toml lists it, extracted by Magic (capacitance"
+        " only) where it has a layout key, and the plain resistors leave out the kit's poly-to-body capacitance.")
 
 
 def record(path, folders):
