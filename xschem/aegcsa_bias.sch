@@ -24,12 +24,8 @@ T {rf-sized pmos, 40 mohm vcm filter} 2230 -450 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -330 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -210 0 0 0.2 0.2 {}
 T {4 pf, 1 khz corner with mf0 to mf3} 2235 -80 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2575 -95 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2855 -95 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 3135 -95 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 3415 -95 0 0 0.2 0.2 {}
 N 60 -680 1580 -680 {lab=VDD}
-N 60 40 3400 40 {lab=VSS}
+N 60 40 2220 40 {lab=VSS}
 N 120 -440 320 -440 {lab=IREF}
 N 320 -440 320 -390 {lab=IREF}
 N 340 -360 380 -360 {lab=VSS}
@@ -99,14 +95,6 @@ N 2220 -240 2260 -240 {lab=VDD}
 N 2220 -210 2220 -150 {lab=VCM}
 N 2220 -180 2380 -180 {lab=VCM}
 N 2220 -90 2220 40 {lab=VSS}
-N 2560 -150 2560 -180 {lab=VCM}
-N 2560 -90 2560 40 {lab=VSS}
-N 2840 -150 2840 -180 {lab=VRF}
-N 2840 -90 2840 40 {lab=VSS}
-N 3120 -150 3120 -180 {lab=IBAMP}
-N 3120 -90 3120 40 {lab=VSS}
-N 3400 -150 3400 -180 {lab=IBBUF}
-N 3400 -90 3400 40 {lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 -360 2 0 {name=RC
 L=21
 model=res_high_po_0p35
@@ -244,10 +232,6 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 2560 -120 0 0 {name=CW1 value=50f m=1}
-C {devices/capa.sym} 2840 -120 0 0 {name=CW2 value=20f m=1}
-C {devices/capa.sym} 3120 -120 0 0 {name=CW3 value=20f m=1}
-C {devices/capa.sym} 3400 -120 0 0 {name=CW4 value=20f m=1}
 C {devices/iopin.sym} 60 -680 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 60 40 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 120 -440 0 0 {name=p3 lab=IREF}
@@ -296,7 +280,3 @@ C {devices/lab_pin.sym} 2260 -360 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 2220 -300 0 0 {name=l39 lab=VF3}
 C {devices/lab_pin.sym} 2140 -240 0 0 {name=l40 lab=VRF}
 C {devices/lab_pin.sym} 2260 -240 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 2560 -180 0 0 {name=l42 lab=VCM}
-C {devices/lab_pin.sym} 2840 -180 0 0 {name=l43 lab=VRF}
-C {devices/lab_pin.sym} 3120 -180 0 0 {name=l44 lab=IBAMP}
-C {devices/lab_pin.sym} 3400 -180 0 0 {name=l45 lab=IBBUF}
