@@ -132,7 +132,7 @@ flow:
 CROSSING_CORNERS := ss_cold_vddhigh ff_hot_vddlow ss_cold_caplow ss_hot_caplow ff_cold_caphigh ff_hot_caphigh
 CROSSING_BENCHES := crossings/aegcsa_crossings.toml:inject,pulse,loop,power,startup \
 	crossings/aegcsa_amp_crossings.toml:amp crossings/aegcsa_buffer_crossings.toml:buffer \
-	crossings/aegcsa_feedback_crossings.toml:feedback
+	crossings/aegcsa_feedback_crossings.toml:feedback crossings/aegcsa_bias_crossings.toml:bias
 
 crossings: all
 	@mkdir -p build/crossings

@@ -31,6 +31,7 @@ COLUMNS = [
     ("Amp UGF (MHz)", "amp", "ugf_mhz", "one"),
     ("Buffer 1 - Ab at 10 MHz (%)", "buffer", "one_minus_ab_pct", "one"),
     ("Cf ratio", "feedback", "cf_ratio", "one"),
+    ("VCM (V)", "bias", "vcm_v", "one"),
 ]
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
