@@ -9,41 +9,37 @@ T {first inverter of bit 0} 330 110 0 0 0.2 0.2 {}
 T {one finger, l=2.5, lvt since pfet_01v8
 is too weak at long l and 1.71 v} 670 -50 0 0 0.2 0.2 {}
 T {one finger, l=2.5 for 2 to 5 ns edges} 670 110 0 0 0.2 0.2 {}
-T {22 ff unit at tt (3.17 um square), own mismatch draw} 975 -120 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 1155 52 0 0 0.2 0.2 {}
+T {3.01 um unit, 19.97 ff at tt, drawn 21.84 ff with the 1.87 ff
+that extraction adds, so code 15 gives 0.589 pc; own mismatch draw} 975 -135 0 0 0.2 0.2 {}
 T {first inverter of bit 1} 330 310 0 0 0.2 0.2 {}
 T {first inverter of bit 1} 330 470 0 0 0.2 0.2 {}
 T {2 fingers, l=2.5, lvt since pfet_01v8
 is too weak at long l and 1.71 v} 670 310 0 0 0.2 0.2 {}
 T {2 fingers, l=2.5 for 2 to 5 ns edges} 670 470 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 975 240 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1155 240 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 1335 412 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 975 240 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1155 240 0 0 0.2 0.2 {}
 T {first inverter of bit 2} 330 670 0 0 0.2 0.2 {}
 T {first inverter of bit 2} 330 830 0 0 0.2 0.2 {}
 T {4 fingers, l=2.5, lvt since pfet_01v8
 is too weak at long l and 1.71 v} 670 670 0 0 0.2 0.2 {}
 T {4 fingers, l=2.5 for 2 to 5 ns edges} 670 830 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 975 600 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1155 600 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1335 600 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1515 600 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 1695 772 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 975 600 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1155 600 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1335 600 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1515 600 0 0 0.2 0.2 {}
 T {first inverter of bit 3} 330 1030 0 0 0.2 0.2 {}
 T {first inverter of bit 3} 330 1190 0 0 0.2 0.2 {}
 T {two of bit 2's pull-up, because the kit's
 w=6.72 nf=8 lvt bin has a negative mobility at ff} 670 1030 0 0 0.2 0.2 {}
 T {8 fingers, l=2.5 for 2 to 5 ns edges} 670 1190 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 975 960 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1155 960 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1335 960 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1515 960 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1695 960 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 1875 960 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 2055 960 0 0 0.2 0.2 {}
-T {22 ff unit, own mismatch draw} 2235 960 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2415 1132 0 0 0.2 0.2 {}
-T {estimated wire load, removed once drawn} 2715 582 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 975 960 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1155 960 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1335 960 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1515 960 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1695 960 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 1875 960 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 2055 960 0 0 0.2 0.2 {}
+T {same unit, own mismatch draw} 2235 960 0 0 0.2 0.2 {}
 N 120 -160 660 -160 {lab=VDD}
 N 120 160 660 160 {lab=VSS}
 N 160 0 260 0 {lab=INJ0}
@@ -64,10 +60,9 @@ N 660 -80 700 -80 {lab=VDD}
 N 660 -50 660 50 {lab=D0}
 N 660 80 700 80 {lab=VSS}
 N 660 110 660 160 {lab=VSS}
-N 660 0 1140 0 {lab=D0}
+N 660 0 960 0 {lab=D0}
 N 960 -60 960 -90 {lab=IN}
 N 960 -90 2700 -90 {lab=IN}
-N 1140 60 1140 80 {lab=VSS}
 N 120 200 660 200 {lab=VDD}
 N 120 520 660 520 {lab=VSS}
 N 160 360 260 360 {lab=INJ1}
@@ -88,11 +83,10 @@ N 660 280 700 280 {lab=VDD}
 N 660 310 660 410 {lab=D1}
 N 660 440 700 440 {lab=VSS}
 N 660 470 660 520 {lab=VSS}
-N 660 360 1320 360 {lab=D1}
+N 660 360 1140 360 {lab=D1}
 N 960 300 960 270 {lab=IN}
 N 1140 300 1140 270 {lab=IN}
 N 960 270 2600 270 {lab=IN}
-N 1320 420 1320 440 {lab=VSS}
 N 120 560 660 560 {lab=VDD}
 N 120 880 660 880 {lab=VSS}
 N 160 720 260 720 {lab=INJ2}
@@ -113,13 +107,12 @@ N 660 640 700 640 {lab=VDD}
 N 660 670 660 770 {lab=D2}
 N 660 800 700 800 {lab=VSS}
 N 660 830 660 880 {lab=VSS}
-N 660 720 1680 720 {lab=D2}
+N 660 720 1500 720 {lab=D2}
 N 960 660 960 630 {lab=IN}
 N 1140 660 1140 630 {lab=IN}
 N 1320 660 1320 630 {lab=IN}
 N 1500 660 1500 630 {lab=IN}
 N 960 630 2600 630 {lab=IN}
-N 1680 780 1680 800 {lab=VSS}
 N 120 920 660 920 {lab=VDD}
 N 120 1240 660 1240 {lab=VSS}
 N 160 1080 260 1080 {lab=INJ3}
@@ -140,7 +133,7 @@ N 660 1000 700 1000 {lab=VDD}
 N 660 1030 660 1130 {lab=D3}
 N 660 1160 700 1160 {lab=VSS}
 N 660 1190 660 1240 {lab=VSS}
-N 660 1080 2400 1080 {lab=D3}
+N 660 1080 2220 1080 {lab=D3}
 N 960 1020 960 990 {lab=IN}
 N 1140 1020 1140 990 {lab=IN}
 N 1320 1020 1320 990 {lab=IN}
@@ -150,11 +143,7 @@ N 1860 1020 1860 990 {lab=IN}
 N 2040 1020 2040 990 {lab=IN}
 N 2220 1020 2220 990 {lab=IN}
 N 960 990 2600 990 {lab=IN}
-N 2400 1140 2400 1160 {lab=VSS}
 N 2600 -90 2600 990 {lab=IN}
-N 2600 500 2700 500 {lab=IN}
-N 2700 500 2700 530 {lab=IN}
-N 2700 590 2700 610 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MA0N
 L=0.15
 W=0.42
@@ -187,8 +176,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -30 0 0 {name=C0_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {devices/capa.sym} 1140 30 0 0 {name=CW0 value=5f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -30 0 0 {name=C0_0 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 440 0 0 {name=MA1N
 L=0.15
 W=0.42
@@ -221,9 +209,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 330 0 0 {name=C1_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 330 0 0 {name=C1_1 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {devices/capa.sym} 1320 390 0 0 {name=CW1 value=10f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 330 0 0 {name=C1_0 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 330 0 0 {name=C1_1 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MA2N
 L=0.15
 W=0.42
@@ -256,11 +243,10 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 690 0 0 {name=C2_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 690 0 0 {name=C2_1 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 690 0 0 {name=C2_2 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 690 0 0 {name=C2_3 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {devices/capa.sym} 1680 750 0 0 {name=CW2 value=20f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 690 0 0 {name=C2_0 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 690 0 0 {name=C2_1 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 690 0 0 {name=C2_2 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 690 0 0 {name=C2_3 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1160 0 0 {name=MA3N
 L=0.15
 W=0.42
@@ -293,16 +279,14 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1050 0 0 {name=C3_0 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1050 0 0 {name=C3_1 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1050 0 0 {name=C3_2 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1050 0 0 {name=C3_3 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1050 0 0 {name=C3_4 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 1050 0 0 {name=C3_5 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1050 0 0 {name=C3_6 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1050 0 0 {name=C3_7 model=cap_mim_m3_1 W=3.17 L=3.17 MF=1 spiceprefix=X}
-C {devices/capa.sym} 2400 1110 0 0 {name=CW3 value=40f m=1}
-C {devices/capa.sym} 2700 560 0 0 {name=CW4 value=30f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1050 0 0 {name=C3_0 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1050 0 0 {name=C3_1 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1050 0 0 {name=C3_2 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1050 0 0 {name=C3_3 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1050 0 0 {name=C3_4 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 1050 0 0 {name=C3_5 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 1050 0 0 {name=C3_6 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 1050 0 0 {name=C3_7 model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
 C {devices/iopin.sym} 120 -160 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} 120 1240 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} 160 0 0 0 {name=p3 lab=INJ0}
@@ -317,7 +301,6 @@ C {devices/lab_pin.sym} 600 -80 0 0 {name=l4 lab=NB0}
 C {devices/lab_pin.sym} 700 -80 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 700 80 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l7 lab=D0}
-C {devices/lab_pin.sym} 1140 80 0 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 120 520 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 360 280 0 1 {name=l11 lab=VDD}
@@ -326,7 +309,6 @@ C {devices/lab_pin.sym} 600 280 0 0 {name=l13 lab=NB1}
 C {devices/lab_pin.sym} 700 280 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 700 440 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 660 360 0 0 {name=l16 lab=D1}
-C {devices/lab_pin.sym} 1320 440 0 0 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 120 560 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 120 880 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 360 640 0 1 {name=l20 lab=VDD}
@@ -335,7 +317,6 @@ C {devices/lab_pin.sym} 600 640 0 0 {name=l22 lab=NB2}
 C {devices/lab_pin.sym} 700 640 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 700 800 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 660 720 0 0 {name=l25 lab=D2}
-C {devices/lab_pin.sym} 1680 800 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 120 920 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 360 1000 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 360 1160 0 1 {name=l29 lab=VSS}
@@ -343,5 +324,3 @@ C {devices/lab_pin.sym} 600 1000 0 0 {name=l30 lab=NB3}
 C {devices/lab_pin.sym} 700 1000 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 700 1160 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 660 1080 0 0 {name=l33 lab=D3}
-C {devices/lab_pin.sym} 2400 1160 0 0 {name=l34 lab=VSS}
-C {devices/lab_pin.sym} 2700 610 0 0 {name=l35 lab=VSS}
