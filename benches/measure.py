@@ -347,12 +347,15 @@ def inject(folder, bits=4):
         raise MeasureError("the bits never rise together after rising alone")
 
     charges = [edge_charge(time, current, edge) for edge in alone]
+    if abs(charges[0]) < 1e-18:
+        raise MeasureError("bit 0 injects no charge")
     full = edge_charge(time, current, together[0])
     figures = [(f"q_bit{bit}_pc", charge * 1e12) for bit, charge in enumerate(charges)]
     figures.append((f"q_code{2 ** bits - 1}_pc", full * 1e12))
     figures.append(("unit_ff", charges[0] / high * 1e15))
     worst = max((charge / (2 ** bit * charges[0]) - 1 for bit, charge in enumerate(charges)), key=abs)
     figures.append(("bit_weight_error_pct", 100 * worst))
+    figures.append((f"bit{bits - 1}_ratio", charges[-1] / (2 ** (bits - 1) * charges[0])))
     return figures
 
 

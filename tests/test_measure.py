@@ -270,6 +270,36 @@ def test_injection_pins_in_the_wrong_order(tmp_path):
     assert figures["bit_weight_error_pct"] < -80
 
 
+def test_injection_bit3_ratio(tmp_path):
+    injection_table(tmp_path)
+    assert dict(measure.inject(tmp_path))["bit3_ratio"] == pytest.approx(1, abs=0.002)
+    injection_table(tmp_path, weights=(1, 2, 4, 16))
+    assert dict(measure.inject(tmp_path))["bit3_ratio"] == pytest.approx(2, abs=0.004)
+    injection_table(tmp_path, weights=(1, 2, 4, 7))
+    assert dict(measure.inject(tmp_path))["bit3_ratio"] == pytest.approx(0.875, abs=0.002)
+
+
+def test_injection_bit3_ratio_of_swapped_bits(tmp_path):
+    # bit 3's pin rises first, so one unit is read as bit 3 and eight as bit 0
+    injection_table(tmp_path, swap=True)
+    assert dict(measure.inject(tmp_path))["bit3_ratio"] == pytest.approx(1 / 64, rel=0.01)
+
+
+def test_injection_bit3_ratio_garbled_line_fails(tmp_path):
+    injection_table(tmp_path)
+    lines = (tmp_path / "inject.txt").read_text().split("\n")
+    lines[len(lines) // 2] = lines[len(lines) // 2][:20]
+    (tmp_path / "inject.txt").write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        measure.inject(tmp_path)
+
+
+def test_injection_without_charge_on_bit0_fails(tmp_path):
+    injection_table(tmp_path, weights=(0, 2, 4, 8))
+    with pytest.raises(MeasureError):
+        measure.inject(tmp_path)
+
+
 def test_injection_without_the_full_code_fails(tmp_path):
     injection_table(tmp_path, together=False)
     with pytest.raises(MeasureError):
