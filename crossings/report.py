@@ -28,6 +28,7 @@ COLUMNS = [
     ("Start-up (ms)", "startup", "ready_ms", "one"),
     ("Code 15 (pC)", "inject", "q_code15_pc", "one"),
     ("Bit weights (%)", "inject", "bit_weight_error_pct", "one"),
+    ("Bit 3 over 8 bit 0", "inject", "bit3_ratio", "one"),
     ("Amp UGF (MHz)", "amp", "ugf_mhz", "one"),
     ("Buffer 1 - Ab at 10 MHz (%)", "buffer", "one_minus_ab_pct", "one"),
     ("Cf ratio", "feedback", "cf_ratio", "one"),
