@@ -39,8 +39,8 @@ ibuf tanh(gmb (input - V(far)) / ibuf) into FAR, which also has gob to vcm and c
 
 ## Parameters
 
-Values are the defaults, from the model bench at tt with the amplifier, buffer and feedback extracted
-(capacitance only) and the bias and injection blocks as schematics.
+Values are the defaults, from the model bench at tt with every block extracted
+(capacitance only).
 
 | Parameter | tt | Block run that sets it |
 |---|---|---|
@@ -50,15 +50,15 @@ Values are the defaults, from the model bench at tt with the amplifier, buffer a
 | slew_fall, slew_rise | 78.7, 102.7 V/us | amp: 0.6 V through 1 pF into IN with cf, rf and 2 pF; scaled until the model's own run of that bench falls at the amplifier's 20-80 % rate (64.7 V/us) |
 | out_low, out_high | 0.00, 1.73 V | amp: dc sweep in open loop |
 | soft | 20 mV | chosen, not fitted |
-| cf | 0.917 pF | feedback: ac at 10 MHz, OUT held |
-| rf | 7.35 MOhm | feedback: ac at 10 Hz |
-| ilim_fall | 5.89 nA | feedback: dc sweep of OUT from 0.75 V below IN to 0.35 V above, tanh fit below |
+| cf | 0.919 pF | feedback: ac at 10 MHz, OUT held |
+| rf | 7.38 MOhm | feedback: ac at 10 Hz |
+| ilim_fall | 5.87 nA | feedback: dc sweep of OUT from 0.75 V below IN to 0.35 V above, tanh fit below |
 | vrise | 56 mV | feedback: the same sweep, exponential fit above |
-| cin | 0.437 pF | amp input with OUT held, buffer input with FAR following IN, injection array with INJ low, feedback's stray at IN |
+| cin | 0.413 pF | amp input with OUT held, buffer input with FAR following IN, injection array with INJ low, feedback's stray at IN |
 | gmb, ibuf | 2.79 mS, 0.658 mA | buffer: dc sweep of IN by 0.3 V either way, FAR held at vcm |
 | gob, cfar | 117 uS, 23 fF | buffer: ac at 1 MHz into FAR, both inputs held |
 | ca | 0.257 pF | buffer: capacitance at IN with FAR held, less that with FAR following IN |
-| cunit | 22.0 fF | inject: charge of code 15 into IN held at vcm, over 15 x VDD |
+| cunit | 21.8 fF | inject: charge of code 15 into IN held at vcm, over 15 x VDD |
 | idd | 1.29 mA | supply currents of the bias, amp and buffer runs |
 
 ## Model bench
