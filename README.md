@@ -4,8 +4,8 @@ aegcsa is one channel of a charge-sensitive preamplifier for a scintillator or s
 hard IP on the SKY130 1.8 V devices for a supply of 1.71 to 1.89 V and -40 to 85 C. A unity-gain buffer copies the
 amplifier input onto the detector's far electrode, so the 10 pF detector seen by the amplifier shrinks by one minus
 the buffer gain. This bootstrapping follows *Integrated Circuit Design for Radiation Sensing and Hardening*
-(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11.4 ns at 10 pF where the plain amplifier takes 43 ns
-(pulse bench at tt, amplifier, buffer and feedback extracted). A 4-bit injection array and a SystemVerilog sequencer give the production tester
+(I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11.3 ns at 10 pF where the plain amplifier takes 43 ns
+(pulse bench at tt, every block extracted). A 4-bit injection array and a SystemVerilog sequencer give the production tester
 a charge-injection test mode.
 
 ```
@@ -19,7 +19,7 @@ a charge-injection test mode.
       +-- 10 MOhm -- VDET                                                       |
       +-- 100 pF ---------------------------------------------------- FAR <-----+
 
-  INJ[3:0] --> aegcsa_inject (15 x 22 fF, two inverters a bit) --> IN
+  INJ[3:0] --> aegcsa_inject (15 x 21.8 fF, two inverters a bit) --> IN
   IREF --> aegcsa_bias (cascoded mirrors, VCM, Rf gate) --> every block
   CLK, RST_N, TEST_EN --> aegcsa_sequencer --> INJ[3:0], DONE
 ```
@@ -33,26 +33,25 @@ feedback block extracts at 0.917 pF.
 
 The datasheet, doc/datasheet.md, gives the ports, operating conditions, test-mode timing, rate limit and curves.
 
-Every figure below is from `signoff run signoff/aegcsa.toml` as CI runs it, with the amplifier, buffer and feedback
-network drawn and extracted (capacitance only) and the bias and injection blocks as schematics. signoff labels such
-a mixed run "met on the schematic". The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
+Every figure below is from `signoff run signoff/aegcsa.toml` as CI runs it (`make test`), with all five blocks drawn
+and extracted (capacitance only) and the hand-written top joining them, so the top-level wiring is not extracted. The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
 ss_cold, ss_hot and ff_cold, with 20 mismatch samples of the pulse bench and 10 of the test-mode bench at tt.
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.987 to 0.988 | 0.880 (ss_cold), 1.115 (ff_cold) |
+| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.987 to 0.988 | 0.880 (ss_cold), 1.116 (ff_cold) |
 | Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.986 to 0.989 | |
-| Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.4 ns | 13.7 ns (ss_hot) |
-| Rise time, bootstrap on over off | 0.5 or less | 0.266 | 0.291 (ss_cold) |
-| ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2796 e | 3164 e (ss_hot) |
+| Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.3 ns | 13.6 ns (ss_hot) |
+| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.289 (ss_cold) |
+| ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2803 e | 3169 e (ss_hot) |
 | Phase margin, csa loop, bootstrap on | 50 deg or more | 110 deg | 104 deg (ss_cold) |
 | Phase margin, csa loop, bootstrap off | 50 deg or more | 101 deg | 99 deg (ff_cold) |
 | Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 92 deg (ff_cold) |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.26 % | 0.59 % (ff_cold) |
-| Test-mode peak error with mismatch | within 5 % | 0.36 % | |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.35 % | 0.72 % (ff_cold) |
+| Test-mode peak error with mismatch | within 5 % | 0.50 % | |
 | DONE after rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us |
 | Supply power, idle | 6 mW or less | 2.30 mW | |
-| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.0 ms | 3.8 ms (ss_hot) |
+| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.0 ms | 3.9 ms (ss_hot) |
 | Model rise error against the transistors | within 15 % | +2.3 % | +4.0 % (ff_cold) |
 | Sequencer bench, failed checks of 144 | 0 | 0 | |
 | Sequencer reset test in Icarus, unknown outputs | 0 | 0 | |
@@ -64,12 +63,14 @@ The project adds rows of its own, from the design review, at every corner unless
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | Overshoot of the enabled loop at 0.06 pC | 2 % or less | 0.23 % | 0.36 % (ff_cold) |
-| One minus the buffer gain at the csa crossover | 5 % or less | 2.95 % | 3.43 % (ss_hot) |
-| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 39 mV (ss_hot) |
-| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 19.0 us (ss_hot) |
-| Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.595 pC | |
-| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) |
-| Rise time of the Verilog-A model fitted at the corner | 25 ns or less | 11.6 ns | 13.7 ns (ss_hot) |
+| One minus the buffer gain at the csa crossover | 5 % or less | 2.94 % | 3.42 % (ss_hot) |
+| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 38 mV (ss_hot) |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.2 us | 18.9 us (ss_hot) |
+| Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.589 pC | |
+| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 128 us (ss_hot) |
+| Rise time of the Verilog-A model fitted at the corner | 25 ns or less | 11.5 ns | 13.6 ns (ss_hot) |
+| Second 0.6 pC pulse 50 us after the first, gain over the first's | 0.98 to 1.02 | 0.996 | 0.993 (ss_hot) |
+| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.1 mV | 8.6 mV (ff_cold) |
 
 The model rows compare the Verilog-A channel, refitted at each corner from runs of each block alone, with the
 transistors on the pulse bench (model/README.md). The sequencer's bench drives the model through d_cosim and
@@ -82,36 +83,57 @@ Rf runs in weak inversion, so it is a 10 MOhm resistor only for small steps. A f
 current limit of a few nA, and the near electrode is DC-coupled to IN, so the same limit bounds the detector's
 mean current. The table gives the time until OUT is back within 10 mV of its baseline, and the mean detector
 current at which OUT's quiescent level has dropped by 0.1 V, which leaves room below it for a 0.6 pC step (rfreturn
-bench, same netlists).
+bench, same netlists). The pileup bench gives the gain of a second 0.6 pC pulse, read from its own baseline,
+over that of the first: 30 us after the first OUT has come back by only a third and the second step runs into
+OUT's lower rail, while 50 us after it the gain holds (row above).
 
-| Corner | Return after 0.06 pC | Return after 0.6 pC | Largest mean current | Rate at 0.6 pC |
-|---|---|---|---|---|
-| tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz |
-| ss_cold | 17.7 us | 114 us | 4.5 nA | 7.5 kHz |
-| ss_hot | 21.5 us | 127 us | 4.1 nA | 6.9 kHz |
-| ff_cold | 13.2 us | 84 us | 5.9 nA | 9.8 kHz |
+| Corner | Return after 0.06 pC | Return after 0.6 pC | Largest mean current | Rate at 0.6 pC | Second pulse at 30 us | at 50 us |
+|---|---|---|---|---|---|---|
+| tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz | 0.951 | 0.996 |
+| ss_cold | 17.8 us | 114 us | 4.5 nA | 7.5 kHz | 0.983 | 0.998 |
+| ss_hot | 21.5 us | 128 us | 4.1 nA | 6.8 kHz | 0.966 | 0.993 |
+| ff_cold | 13.3 us | 84 us | 5.9 nA | 9.8 kHz | 0.921 | 0.998 |
+
+### Supply rejection
+
+The supply bench steps VDD by 20 mV with 10 ns edges, channel idle and detector on, and sweeps a small signal on
+VDD. The step reaches OUT mostly through the buffer: FAR follows the buffer's supply by about -28 dB and pushes
+that into IN through the detector (doc/notes/supply-buffer-rejection.md).
+
+| Corner | OUT's move after the step | VDD to OUT, 10 kHz | 1 MHz | VDD to VCM, 10 kHz | 1 MHz |
+|---|---|---|---|---|---|
+| tt | -8.05 mV | -12.9 dB | -8.0 dB | -23.2 dB | -45.6 dB |
+| ss_cold | -7.38 mV | -13.1 dB | -8.7 dB | -23.7 dB | -46.7 dB |
+| ss_hot | -7.42 mV | -12.3 dB | -8.6 dB | -26.1 dB | -46.5 dB |
+| ff_cold | -8.57 mV | -13.1 dB | -7.4 dB | -20.0 dB | -44.5 dB |
 
 ### Drawn blocks
 
-The amplifier, buffer and feedback network are drawn by one Magic Tcl script each in layout/. Each has a
-configuration of kind analog in signoff/ that checks DRC (Magic's full rules and the kit's KLayout deck), LVS and
-one row on that block alone, at the same four corners. All three end SIGNOFF PASS in the CI run above.
+Every block is drawn by one Magic Tcl script in layout/. Each has a configuration of kind analog in signoff/
+that checks DRC (Magic's full rules and the kit's KLayout deck), LVS and one row on that block alone, at the same
+four corners. All five end SIGNOFF PASS in the CI run above.
 
 | Block | Area | Own row | tt | Worst (corner) |
 |---|---|---|---|---|
 | aegcsa_amp | 1465 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 180 MHz | 159 MHz (ss_hot) |
 | aegcsa_buffer | 1890 um2 | one minus the buffer gain at 10 MHz with the detector on FAR, 5 % or less | 4.19 % | 4.65 % (ss_hot) |
 | aegcsa_feedback | 679 um2 | extracted IN to OUT capacitance over a kit MIM of 21.25 um square, 0.99 to 1.01 | 1.0014 | 1.0073 (ff_cold) |
+| aegcsa_bias | 3772 um2 | VCM with the amp's and buffer's bias diodes as loads, 0.85 to 1.05 V | 0.959 V | 0.911 V (ss_cold), 1.007 V (ff_cold) |
+| aegcsa_inject | 2180 um2 | charge of bit 3 over eight times that of bit 0, 0.99 to 1.01 | 0.9980 | 0.9977 (ff_cold) |
 
 The input pairs of the amplifier and of both halves of the buffer are common-centroid ABBA rows with a dummy at
-each end and a guard ring. The drawn core is 4034 um2 against a budget of 0.03 mm2. Pictures of the three
-layouts are in doc/ (aegcsa_amp_layout.png, aegcsa_buffer_layout.png, aegcsa_feedback_layout.png), made by
-`make layout-plots`.
+each end and a guard ring. In the bias block the reference diode sits between the two output mirrors with a
+dummy at each end, and every replica and filter device is drawn on its own. The injection array is a 7 x 5 grid
+of 3.01 um MIM units: the 15 active units fill the inner 5 x 3 with each bit symmetric about bit 0 at the centre,
+and a ring of 20 dummies has both plates on VSS. Magic adds about 1.9 fF to each unit in the array, so a unit
+injects 21.8 fF x VDD (inject bench at tt). The drawn blocks add up to 9986 um2 against a budget of 0.03 mm2. Pictures of the
+layouts are in doc/ (aegcsa_*_layout.png), made by `make layout-plots`.
 
 ### Crossings
 
 Each block's shortest bench was also run at six crossings of the supply, temperature and passive ranges, outside
-CI (`make crossings`). No row of the specification missed there. The figures are in doc/crossings.md.
+CI (`make crossings`). No row of the specification missed there. The figures are in doc/crossings.md; that run
+had the bias and injection blocks as schematics and has not been repeated since they were drawn.
 
 ### Planted faults
 
@@ -120,7 +142,7 @@ the row named. The four patches make five entries, and all five were caught in t
 
 | Fault | Patch | Row that fails |
 |---|---|---|
-| An injection bit drawn one unit short | inject_unit_short.patch | inject_charge |
+| Bit 3 of the injection array one unit short, schematic and layout script | inject_unit_short.patch | inject_charge |
 | The Miller capacitor four times too large, schematic and layout script | miller_cc_x4.patch | rise, and the model's model_rise |
 | One finger of the amp's input pair with its drain on the wrong net | amp_input_finger.patch | lvs of aegcsa_amp |
 | The phase counter ending one cycle early | phase_counter_early.patch | logic_bench |
@@ -136,8 +158,8 @@ These budgets bind no row of the specification. Each is stated as built, with th
 
 - The csa loop gain at 1 kHz is 52.6 dB (loop bench, tt), against an amplifier gain budget of 70 dB. By
   estimate, not by a run, the charge gain error that this leaves is below 0.5 %.
-- The bias block's mirrors deliver 6.7 uA to the amplifier and to the buffer from the 10 uA reference (operating
-  point of the channel at tt with the drawn blocks extracted, run outside the benches). The amplifier draws about
+- The bias block's mirrors deliver 6.7 uA to the amplifier and to the buffer from the 10 uA reference (bias
+  bench of the aegcsa_bias configuration, tt, extracted). The amplifier draws about
   0.66 mA and the buffer 0.54 mA, against 1.0 and 0.6 mA (operating point of the schematic channel at tt, run
   outside the benches), and the enabled buffer pair has a gm of 2.8 mS against 3 mS (buffer bench, tt,
   extracted). The channel draws 2.30 mW (power bench, tt).
@@ -153,7 +175,7 @@ These budgets bind no row of the specification. Each is stated as built, with th
 | OUT | out | charge output, quiescent at VCM, about -1 mV/fC, load 2 pF |
 | FAR | out | buffer output to the far electrode through 100 pF, quiescent at VCM in both modes |
 | BUF_EN | in | static logic, low disables the bootstrap and holds FAR at VCM |
-| INJ0 to INJ3 | in | logic from the sequencer, a rising bit injects 2^i x 22 fF x VDD into IN |
+| INJ0 to INJ3 | in | logic from the sequencer, a rising bit injects 2^i x 21.8 fF x VDD into IN |
 
 ## Use
 
@@ -167,7 +189,10 @@ make test       # tests of the measurement code, then signoff run on each config
 make crossings  # outside CI: every block's shortest bench at the crossing corners
 make datasheet-plots              # outside CI: the datasheet's curves at tt
 make model-linearity model-cdet   # outside CI: the model's records in doc/records
+make noise-poly                   # outside CI: the ENC with plain resistors in place of the poly ones
 ```
+
+The model fit and the noise bound use NumPy and SciPy, which `make` installs with pytest.
 
 `make test` is what `.ci/run` calls. `signoff sim signoff/aegcsa.toml BENCH --corner CORNER` runs one bench at one
 corner.
