@@ -4,11 +4,11 @@ aegcsa is one channel of a charge-sensitive preamplifier (CSA) for a scintillato
 delivered as hard IP on the SKY130 1.8 V devices. Charge from the detector's near electrode is integrated on a
 0.917 pF feedback capacitor, so OUT steps down by about 1 mV/fC. A unity-gain buffer copies the CSA input onto
 the detector's far electrode through the coupling capacitor, and the 10 pF detector seen by the CSA shrinks by one
-minus the buffer gain. With a 10 pF detector the channel rises in 11.4 ns at the typical corner, against 43 ns
+minus the buffer gain. With a 10 pF detector the channel rises in 11.3 ns at the typical corner, against 43 ns
 with the bootstrap disabled. The bootstrapping follows *Integrated Circuit Design for Radiation Sensing and
 Hardening* (I. Kwon, 2015), chapter 3.
 
-A 4-bit array of 22 fF injection units and a small synchronous sequencer give the production tester a
+A 4-bit array of injection units (21.8 fF each, extracted) and a small synchronous sequencer give the production tester a
 charge-injection test mode. The sequencer is delivered as SystemVerilog with a routed reference implementation.
 
 ## Block diagram
@@ -24,7 +24,7 @@ charge-injection test mode. The sequencer is delivered as SystemVerilog with a r
       +-- 10 MOhm -- VDET                                                        |
       +-- 100 pF ------------------------------------------------------ FAR <----+
 
-  INJ[3:0] --> aegcsa_inject (15 x 22 fF, two inverters a bit) --> IN
+  INJ[3:0] --> aegcsa_inject (15 x 21.8 fF, two inverters a bit) --> IN
   IREF --> aegcsa_bias (cascoded mirrors, VCM, Rf gate) --> every block
   CLK, RST_N, TEST_EN --> aegcsa_sequencer --> INJ[3:0], DONE
 ```
@@ -42,7 +42,7 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 | OUT | out | charge output, quiescent at VCM, about -1 mV/fC |
 | FAR | out | buffer output, drives the far electrode through the coupling capacitor, quiescent at VCM in both modes |
 | BUF_EN | in | static 1.8 V logic, high enables the bootstrap, low holds FAR at VCM |
-| INJ0 to INJ3 | in | 1.8 V logic from the sequencer, a rising INJi injects 2^i x 22 fF x VDD into IN |
+| INJ0 to INJ3 | in | 1.8 V logic from the sequencer, a rising INJi injects 2^i x 21.8 fF x VDD into IN |
 
 | Sequencer port | Direction | Function |
 |---|---|---|
@@ -68,27 +68,26 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 ## Characteristics
 
 Every figure in this section comes from the CI run of `signoff run signoff/aegcsa.toml` (`make test`) unless stated.
-In that run the amplifier, buffer and feedback network are drawn and extracted (capacitance only) and the bias
-and injection blocks are schematics; the column Source marks such figures as extracted. signoff itself labels a
-run with any schematic block "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+In that run every block is drawn and extracted (capacitance only), joined by the hand-written top, whose wiring
+is not extracted; the column Source marks such figures as extracted. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C, resistors and capacitors high), ss_hot (ss, 1.71 V, 85 C, high) and ff_cold (ff, 1.89 V, -40 C, low).
 Mismatch runs use 20 fixed seeds of the pulse bench and 10 of the test-mode bench at tt.
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Charge gain, 0.06 to 0.6 pC, bootstrap on | 0.85 to 1.15 mV/fC | 0.987 to 0.988 mV/fC | 0.880 (ss_cold), 1.115 (ff_cold) | extracted |
+| Charge gain, 0.06 to 0.6 pC, bootstrap on | 0.85 to 1.15 mV/fC | 0.987 to 0.988 mV/fC | 0.880 (ss_cold), 1.116 (ff_cold) | extracted |
 | Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.986 to 0.989 mV/fC | | extracted |
-| Rise time 10-90 %, 0.6 pC as 300 uA for 2 ns | 25 ns or less | 11.35 ns | 13.65 ns (ss_hot) | extracted |
-| Rise time, bootstrap on over off | 0.5 or less | 0.266 | 0.291 (ss_cold) | extracted |
-| ENC estimate, 10 kHz to 100 MHz, bootstrap on | 8000 e rms or less | 2796 e | 3164 e (ss_hot) | extracted |
+| Rise time 10-90 %, 0.6 pC as 300 uA for 2 ns | 25 ns or less | 11.28 ns | 13.55 ns (ss_hot) | extracted |
+| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.289 (ss_cold) | extracted |
+| ENC estimate, 10 kHz to 100 MHz, bootstrap on | 8000 e rms or less | 2803 e | 3169 e (ss_hot) | extracted |
 | Phase margin, CSA loop, bootstrap on | 50 deg or more | 110 deg | 104 deg (ss_cold) | extracted |
 | Phase margin, CSA loop, bootstrap off | 50 deg or more | 101 deg | 99 deg (ff_cold) | extracted |
 | Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 92 deg (ff_cold) | extracted |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.26 % | 0.59 % (ff_cold) | extracted, with the RTL |
-| Test-mode peak error with mismatch | within 5 % | -0.10 to 0.36 % | | extracted, with the RTL |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.35 % | 0.72 % (ff_cold) | extracted, with the RTL |
+| Test-mode peak error with mismatch | within 5 % | -0.05 to 0.50 % | | extracted, with the RTL |
 | DONE after the rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us | extracted, with the RTL |
 | Supply power, idle, bootstrap on | 6 mW or less | 2.30 mW | | extracted |
-| Start-up to OUT within 10 mV of IN | 10 ms or less | 2.95 ms | 3.81 ms (ss_hot) | extracted |
+| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.05 ms | 3.92 ms (ss_hot) | extracted |
 | Model rise error against the transistors | within 15 % | +2.3 % | +4.0 % (ff_cold) | model against extracted |
 | Sequencer bench, failed checks | 0 | 0 of 144 | | RTL with the model |
 | Sequencer reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
@@ -100,21 +99,27 @@ The two stretch rows are met at every corner in the same run.
 
 | Stretch row | Goal | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Rise time 10-90 % | 15 ns or less | 11.35 ns | 13.65 ns (ss_hot) | extracted |
-| ENC estimate | 5000 e rms or less | 2796 e | 3164 e (ss_hot) | extracted |
+| Rise time 10-90 % | 15 ns or less | 11.28 ns | 13.55 ns (ss_hot) | extracted |
+| ENC estimate | 5000 e rms or less | 2803 e | 3169 e (ss_hot) | extracted |
 
 The ENC is an estimate: the output noise of a .noise analysis from 10 kHz to 100 MHz, divided by the charge gain
-measured in the same deck, with no shaper. The same run holds the design's own rows.
+measured in the same deck, with no shaper. It includes the thermal noise of the kit's poly resistors (the
+amplifier's nulling resistor and the bias block's resistors), which the combined models used by the benches make
+noisy. `make noise-poly`, outside CI, reruns the noise bench with plain resistors of the same values in their
+place and with those resistors silent: the poly resistors add a few electrons to the ENC
+(doc/records/noise_poly.csv). The same run holds the design's own rows.
 
 | Design row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
 | Overshoot of the enabled CSA loop at 0.06 pC | 2 % or less | 0.23 % | 0.36 % (ff_cold) | extracted |
-| One minus the buffer gain at the CSA crossover | 5 % or less | 2.95 % | 3.43 % (ss_hot) | extracted |
-| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 39 mV (ss_hot) | extracted |
-| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 19.0 us (ss_hot) | extracted |
-| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) | extracted |
-| Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.595 pC | | extracted amp, schematic injection |
-| Rise time of the model fitted at the corner | 25 ns or less | 11.61 ns | 13.71 ns (ss_hot) | model |
+| One minus the buffer gain at the CSA crossover | 5 % or less | 2.94 % | 3.42 % (ss_hot) | extracted |
+| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 38 mV (ss_hot) | extracted |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.2 us | 18.9 us (ss_hot) | extracted |
+| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 128 us (ss_hot) | extracted |
+| Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.589 pC | | extracted |
+| Rise time of the model fitted at the corner | 25 ns or less | 11.54 ns | 13.64 ns (ss_hot) | model |
+| Second 0.6 pC pulse 50 us after the first, gain over the first's | 0.98 to 1.02 | 0.996 | 0.993 (ss_hot) | extracted |
+| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.05 mV | 8.57 mV (ff_cold) | extracted |
 
 The model's gain from 0.01 to 0.7 pC stays within 0.43 % of a straight line (0.983 to 0.987 mV/fC, model with
 its tt fit, `make model-linearity`, doc/records/model_linearity.csv). The transistors were not run over that
@@ -131,15 +136,46 @@ which still leaves room below it for a 0.6 pC step (rfreturn bench in the CI run
 | Corner | Return after 0.06 pC | Return after 0.6 pC | Largest mean current | Rate of 0.6 pC pulses |
 |---|---|---|---|---|
 | tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz |
-| ss_cold | 17.7 us | 114 us | 4.5 nA | 7.5 kHz |
-| ss_hot | 21.5 us | 127 us | 4.1 nA | 6.9 kHz |
-| ff_cold | 13.2 us | 84 us | 5.9 nA | 9.8 kHz |
+| ss_cold | 17.8 us | 114 us | 4.5 nA | 7.5 kHz |
+| ss_hot | 21.5 us | 128 us | 4.1 nA | 6.8 kHz |
+| ff_cold | 13.3 us | 84 us | 5.9 nA | 9.8 kHz |
+
+## Pile-up
+
+A second pulse that comes before OUT has returned is read from a baseline that is still below the quiescent
+level, so its step runs towards OUT's lower rail. The pileup bench sends 0.6 pC and a second 0.6 pC 30 us or 50 us
+later, and gives the second pulse's gain, read from the baseline just before its own edge, over that of the first
+(CI run, extracted). At 30 us OUT has come back by only about a third and the second pulse reads up to 8 % low.
+From 50 us on it reads within 1 %, which the row above holds within 2 % at every corner.
+
+| Corner | Gain of the first pulse | Second at 30 us, over the first | Second at 50 us, over the first |
+|---|---|---|---|
+| tt | 0.988 mV/fC | 0.951 | 0.996 |
+| ss_cold | 0.881 mV/fC | 0.983 | 0.998 |
+| ss_hot | 0.881 mV/fC | 0.966 | 0.993 |
+| ff_cold | 1.115 mV/fC | 0.921 | 0.998 |
+
+## Supply rejection
+
+With the channel idle and the detector on, a 20 mV step on VDD with 10 ns edges moves OUT by about 8 mV, the
+equivalent of about 7 fC at the input, and a small signal on VDD reaches OUT and VCM as below (supply bench, CI
+run, extracted). Most of it enters through the buffer: FAR follows the buffer's supply by about -28 dB, and the
+detector couples FAR's move into IN, where the CSA amplifies it about ten times. VCM's filter keeps VDD off VCM
+above a few kHz. A quiet supply for the channel is therefore recommended, and a slow supply change moves OUT's
+quiescent level with VCM.
+
+| Corner | OUT's largest move within 30 us of the step | VDD to OUT, 10 kHz | VDD to OUT, 1 MHz | VDD to VCM, 10 kHz | VDD to VCM, 1 MHz |
+|---|---|---|---|---|---|
+| tt | -8.05 mV | -12.9 dB | -8.0 dB | -23.2 dB | -45.6 dB |
+| ss_cold | -7.38 mV | -13.1 dB | -8.7 dB | -23.7 dB | -46.7 dB |
+| ss_hot | -7.42 mV | -12.3 dB | -8.6 dB | -26.1 dB | -46.5 dB |
+| ff_cold | -8.57 mV | -13.1 dB | -7.4 dB | -20.0 dB | -44.5 dB |
 
 ## Detector capacitance
 
 The rise grows with the detector capacitance much more slowly with the bootstrap on, and the gain falls as
 100/(100 + Cdet) of the charge reaches Cf. Transistor points at 1, 10 and 30 pF lie beside the model's curves
-(tt, `make model-cdet`, doc/records/model_cdet.csv).
+(tt, `make model-cdet`, doc/records/model_cdet.csv, run before the bias and injection blocks were drawn).
 
 | Detector | Rise, on | Rise, off | Gain, on | Source |
 |---|---|---|---|---|
@@ -166,14 +202,14 @@ move. Keep FAR's stray well below 1 pF where the peak is read as the charge.
 | 10 pF | 17.6 ns | 13.5 % |
 | 20 pF | 21.7 ns | 15.5 % |
 
-These figures are from doc/plots/far_stray.sp at tt, extracted, run by `make datasheet-plots`
-(doc/records/far_stray.md).
+These figures are from doc/plots/far_stray.sp at tt, run by `make datasheet-plots` with the bias and injection
+blocks still schematics (doc/records/far_stray.md).
 
 ## Test mode
 
 On a rising TEST_EN the sequencer steps the code from 1 to 15. Each code is held on INJ[3:0] for 20 clock cycles
 and cleared for 20 more, and then DONE rises. Only the bits of the current code move, so every rising edge
-injects k x 22 fF x VDD into IN and steps OUT down by about k x 43 mV at 1.8 V. The falling edge lifts OUT by the
+injects k x 21.8 fF x VDD into IN and steps OUT down by about k x 43 mV at 1.8 V. The falling edge lifts OUT by the
 same step, from wherever Rf's return has brought it. The peak of each response is read from the baseline just
 before its rising edge, and the code's peak is compared with k/15 of code 15's.
 
@@ -202,29 +238,42 @@ parameters and limits of the model are described in model/README.md. It makes no
 
 ## Layout
 
-The amplifier, buffer and feedback network are drawn by one Magic Tcl script each in layout/. Each passes DRC
-(Magic's full rules and the kit's KLayout deck) and LVS in its own signoff configuration, with one row on that
-block alone at the four corners. The CI run gives SIGNOFF PASS for all three.
+Every block is drawn by one Magic Tcl script in layout/. Each passes DRC (Magic's full rules and the kit's
+KLayout deck) and LVS in its own signoff configuration, with one row on that block alone at the four corners.
+The CI run gives SIGNOFF PASS for all five. The channel's top is still a SPICE netlist, so the blocks are not yet
+joined into one macro and no LEF is written.
 
 | Block | Area | Own row | tt | Worst (corner) |
 |---|---|---|---|---|
 | aegcsa_amp | 1465 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 180 MHz | 159 MHz (ss_hot) |
 | aegcsa_buffer | 1890 um2 | one minus the buffer gain at 10 MHz with the detector on FAR, 5 % or less | 4.19 % | 4.65 % (ss_hot) |
 | aegcsa_feedback | 679 um2 | extracted IN to OUT capacitance over a kit MIM of 21.25 um square, 0.99 to 1.01 | 1.0014 | 1.0073 (ff_cold) |
+| aegcsa_bias | 3772 um2 | VCM with the amp's and buffer's bias diodes as loads, 0.85 to 1.05 V | 0.959 V | 0.911 V (ss_cold), 1.007 V (ff_cold) |
+| aegcsa_inject | 2180 um2 | charge of bit 3 over eight times that of bit 0, 0.99 to 1.01 | 0.9980 | 0.9977 (ff_cold) |
 
 The input pairs of the amplifier and of both halves of the buffer are common-centroid ABBA rows with a dummy at
 each end and a guard ring. Cf is one MIM plate of 20.81 um square with its bottom plate on OUT, and extraction
-adds 39 fF between its own terminals, so the extracted IN to OUT capacitance is 0.917 pF at tt. The bias and
-injection blocks are not drawn. The sequencer's reference implementation is 60 x 60 um on sky130_fd_sc_hd
+adds 39 fF between its own terminals, so the extracted IN to OUT capacitance is 0.917 pF at tt. In the bias
+block the reference diode sits between the two output mirrors with a dummy at each end, the kit's poly resistors
+are drawn as its generator draws them, VCM's 44 um MIM has its bottom plate on VSS, and every replica and filter
+device is drawn on its own. The injection array is a 7 x 5 grid of 3.01 um MIM units. The 15 active units fill
+the inner 5 x 3, each bit symmetric about bit 0 at the centre, and the ring of 20 dummies has both plates on VSS,
+so they add nothing to IN. Magic adds about 1.9 fF to each unit in the array, so the unit was sized from its
+extracted charge: 21.8 fF x VDD, and 0.589 pC for code 15 at 1.8 V (inject bench, tt). The drawn blocks add up to
+9986 um2. The sequencer's reference implementation is 60 x 60 um on sky130_fd_sc_hd
 (flow/).
 
 ![aegcsa_amp](aegcsa_amp_layout.png)
 ![aegcsa_buffer](aegcsa_buffer_layout.png)
 ![aegcsa_feedback](aegcsa_feedback_layout.png)
+![aegcsa_bias](aegcsa_bias_layout.png)
+![aegcsa_inject](aegcsa_inject_layout.png)
 
 ## Curves
 
-Each curve is at tt with the amplifier, buffer and feedback extracted, made by `make datasheet-plots`.
+Each curve is at tt with the amplifier, buffer and feedback extracted and the bias and injection blocks as
+schematics, made by `make datasheet-plots` before those two blocks were drawn; the curves have not been remade
+since. The tables above are from the run with every block extracted.
 
 ![Pulse response at 0.06, 0.2 and 0.6 pC, bootstrap on and off](datasheet_pulse.png)
 
