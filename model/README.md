@@ -72,15 +72,14 @@ parameter. Any failed simulation or fit ends it with a non-zero exit. The row mo
 the specification's 15 %, and the project's row model_rise holds the model's own rise to 25 ns, so a slip in a
 block that moves the fitted parameters also fails a model figure.
 
-Results of `signoff sim signoff/aegcsa.toml model --corner CORNER --samples 0`, one run a corner, amplifier,
-buffer and feedback extracted:
+Results of the model bench in the CI run (`make test`), every block extracted:
 
 | Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
 |---|---|---|---|---|---|
-| tt | 11.35 ns | 11.61 ns | +2.3 % | 0.988 mV/fC | 0.987 mV/fC |
-| ss_cold | 10.68 ns | 10.65 ns | -0.2 % | 0.881 mV/fC | 0.881 mV/fC |
-| ss_hot | 13.65 ns | 13.71 ns | +0.4 % | 0.881 mV/fC | 0.879 mV/fC |
-| ff_cold | 9.31 ns | 9.68 ns | +4.0 % | 1.115 mV/fC | 1.113 mV/fC |
+| tt | 11.28 ns | 11.54 ns | +2.3 % | 0.988 mV/fC | 0.985 mV/fC |
+| ss_cold | 10.60 ns | 10.60 ns | -0.05 % | 0.881 mV/fC | 0.881 mV/fC |
+| ss_hot | 13.55 ns | 13.64 ns | +0.6 % | 0.881 mV/fC | 0.879 mV/fC |
+| ff_cold | 9.28 ns | 9.65 ns | +4.0 % | 1.115 mV/fC | 1.113 mV/fC |
 
 Each corner took 17 to 21 s of wall time on one core.
 

@@ -19,4 +19,4 @@ The benches load the combined models, so the noise bench's enc_e already holds t
 noise-poly` runs the noise bench on the netlist as it is, with plain resistors of the measured values in place
 of the poly ones, and with those plain resistors silent (doc/records/noise_poly.csv). The kit and plain runs
 agree within 0.8 e at tt, ss_hot, ss_cold and ff_cold, and the poly resistors add 2.8 to 6.8 e to the ENC
-(116 to 210 e on their own, in quadrature), the most at ss_hot.
+(115 to 208 e on their own, in quadrature), the most at ss_hot.
