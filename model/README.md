@@ -81,7 +81,6 @@ Results of the model bench in the CI run (`make test`), every block extracted:
 | ss_hot | 13.55 ns | 13.64 ns | +0.6 % | 0.881 mV/fC | 0.879 mV/fC |
 | ff_cold | 9.28 ns | 9.65 ns | +4.0 % | 1.115 mV/fC | 1.113 mV/fC |
 
-Each corner took 17 to 21 s of wall time on one core.
 
 ## Records
 
