@@ -242,8 +242,10 @@ built, so nothing in the project carries it; their rows say which runs would sho
        would read about 0.626 pC against the 0.6077 pC limit, and twenty dummy units with their top plates on
        IN would add about 0.45 pF there and slow the rise at ss_hot from 13.7 to 15.2 ns.
      - serious
-     - The unit is sized from its extracted total, and the dummies' plates are tied off away from IN.
-       inject_charge is judged on the extracted array.
+     - The unit is sized from its extracted total, and the dummies have both plates on VSS. In the drawn
+       array Magic adds about 1.9 fF a unit rather than the lone unit's 1.15 fF, so the unit is 3.01 um square
+       and code 15 reads 0.589 pC at tt; the rise at ss_hot is 13.55 ns. inject_charge is judged on the
+       extracted array (note inject-unit-size).
      - inject ``q_code15_pc`` (row inject_charge) and the array's own row on bit 3 against bit 0, extracted;
        pulse ``rise_ns`` at ss_hot
    * - 28
