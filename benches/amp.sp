@@ -7,7 +7,7 @@ vdd VDD 0 {vdd}
 ib VDD IB 7u
 
 * amplifier and its loads in the channel
-xdut VDD 0 IB INP INN OUT aegcsa_amp
+xdut VDD 0 IB INP INN OUT 0 aegcsa_amp
 cload OUT 0 2p
 cfeedback OUT INN 0.92p
 cinput INN 0 2p

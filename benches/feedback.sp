@@ -7,7 +7,7 @@ vdd VDD 0 {vdd}
 vgate VRF 0 {vrf}
 vin IN 0 dc {vcm} ac 1
 vout OUT 0 dc {vcm}
-xdut VDD IN OUT VRF aegcsa_feedback
+xdut VDD 0 IN OUT VRF 0 aegcsa_feedback
 
 * first cut's cf, same drive
 vref OUTREF 0 dc {vcm}

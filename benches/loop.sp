@@ -4,7 +4,7 @@
 * because each loop is broken inside it: the csa at the amplifier output, the
 * buffer at its output ahead of the far electrode and its own sense input.
 
-.param run=0 enable=1 csa=1 qamp=30u
+.param run=0 enable=1 csa=1 lo=0 qamp=30u
 
 * supplies and reference
 vdd VDD 0 {vdd}
@@ -12,12 +12,14 @@ iref VDD IREF 10u
 
 * channel blocks
 xbias VDD 0 IREF IBAMP IBBUF VCM VRF aegcsa_bias
-xamp VDD 0 IBAMP VCM IN AMPOUT aegcsa_amp
-xfeedback VDD IN OUT VRF aegcsa_feedback
+xamp VDD 0 IBAMP VCM IN AMPOUT GAIN_LO aegcsa_amp
+xfeedback VDD 0 IN OUT VRF GAIN_LO aegcsa_feedback
 xbuffer VDD 0 IBBUF IN VCM BUFOUT FAR EN aegcsa_buffer
 xinject VDD 0 0 0 0 0 IN aegcsa_inject
 vbufen ENP 0 {vdd*enable}
 renable ENP EN 1k
+vgain GAINP 0 {vdd*lo}
+rgain GAINP GAIN_LO 1k
 cload OUT 0 2p
 
 * loop breaks, voltage and current injection

@@ -9,7 +9,7 @@ vdd VDD 0 dc {vdd} ac 1 pwl(0 {vdd} 10u {vdd} 10.01u {vdd + dstep})
 iref VDD IREF 10u
 
 * channel, bootstrap on; the static pin follows the supply
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
 renable VDD EN 1k
 cload OUT 0 2p
 

@@ -16,6 +16,10 @@ T {sink, 60 units, slews 2 pf,
 cf and cc above 80 v/us} 1390 -10 0 0 0.2 0.2 {}
 T {nulling resistor,
 lhp zero near 60 mhz} 1190 -210 0 0 0.2 0.2 {}
+T {second sink, on in the quarter range only,
+where full scale would slew out on m7 alone} 1750 -10 0 0 0.2 0.2 {}
+T {lvt switch on the drain side, about 20 ohm,
+so its gate sees no swing of out when off} 1750 -150 0 0 0.2 0.2 {}
 T {miller capacitor, 1.31 pf drawn, 1.37 pf with the 61 ff that extraction adds between its plates} 1175 -105 0 0 0.2 0.2 {}
 N 60 -520 1380 -520 {lab=VDD}
 N 60 60 1380 60 {lab=VSS}
@@ -154,3 +158,28 @@ C {devices/lab_pin.sym} 1220 -240 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 1420 -420 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1420 -40 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1300 -40 0 0 {name=l16 lab=IB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -140 0 0 {name=M9
+L=0.15
+W=20
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M8
+L=0.5
+W=120
+nf=12
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/ipin.sym} 100 -40 0 0 {name=p7 lab=GAIN_LO}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l17 lab=OUT}
+C {devices/lab_pin.sym} 1680 -140 0 0 {name=l18 lab=GAIN_LO}
+C {devices/lab_pin.sym} 1720 -110 0 1 {name=l19 lab=D8}
+C {devices/lab_pin.sym} 1720 -140 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l21 lab=D8}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l22 lab=IB}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1720 0 0 1 {name=l24 lab=VSS}

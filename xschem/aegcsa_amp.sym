@@ -17,12 +17,14 @@ L 4 -100 -40 -80 -40 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 40 -80 40 {}
 L 4 80 0 100 0 {}
+L 4 -100 50 -80 50 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=IB dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=INN dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
+B 5 -102.5 47.5 -97.5 52.5 {name=GAIN_LO dir=in}
 T {@symname} -80 -95 0 0 0.3 0.3 {}
 T {@name} 85 -95 0 0 0.2 0.2 {}
 T {VDD} 0 -55 0 0 0.2 0.2 {hcenter=true}
@@ -31,3 +33,4 @@ T {IB} -75 -46 0 0 0.2 0.2 {}
 T {INP} -75 -6 0 0 0.2 0.2 {}
 T {INN} -75 34 0 0 0.2 0.2 {}
 T {OUT} 75 -6 0 1 0.2 0.2 {}
+T {GAIN_LO} -75 44 0 0 0.2 0.2 {}

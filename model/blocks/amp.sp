@@ -7,8 +7,8 @@ vbias BIAS 0 {vdd}
 
 * open loop, cf and 2 pf on out, dc loop through a huge inductor
 ib BIAS IB {iamp}
-xdut VDD 0 IB INP INN OUT aegcsa_amp
-xcf VDD INN OUT VRF aegcsa_feedback
+xdut VDD 0 IB INP INN OUT 0 aegcsa_amp
+xcf VDD 0 INN OUT VRF 0 aegcsa_feedback
 cload OUT 0 2p
 lloop OUT INN 1g
 cground INN 0 1
@@ -17,7 +17,7 @@ vinp INP 0 dc {vcm} ac 1
 * input capacitance with out held at ac ground, on its own supply
 vddc VDDC 0 {vdd}
 ibc BIAS IBC {iamp}
-xcap VDDC 0 IBC VCM INC OUTC aegcsa_amp
+xcap VDDC 0 IBC VCM INC OUTC 0 aegcsa_amp
 lcap OUTC INC 1g
 cheld OUTC 0 1
 ccouple INC DRIVE 1

@@ -3,7 +3,7 @@
 vdd VDD 0 {vdd}
 vcm VCM 0 {vcm}
 ib VDD IB {iamp}
-xdut VDD 0 IB INP VCM OUT aegcsa_amp
+xdut VDD 0 IB INP VCM OUT 0 aegcsa_amp
 cload OUT 0 2p
 vinp INP VCM 0
 

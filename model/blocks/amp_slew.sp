@@ -4,8 +4,8 @@ vdd VDD 0 {vdd}
 vcm VCM 0 {vcm}
 vrf VRF 0 {vrf}
 ib VDD IB {iamp}
-xdut VDD 0 IB VCM IN OUT aegcsa_amp
-xfeedback VDD IN OUT VRF aegcsa_feedback
+xdut VDD 0 IB VCM IN OUT 0 aegcsa_amp
+xfeedback VDD 0 IN OUT VRF 0 aegcsa_feedback
 cload OUT 0 2p
 
 * 0.6 pc through 1 pf, in and out again

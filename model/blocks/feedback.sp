@@ -5,7 +5,7 @@ vrf VRF 0 {vrf}
 vin IN 0 dc {vcm} ac 1
 vout OUT HELD dc 0
 vheld HELD 0 dc {vcm}
-xdut VDD IN OUT VRF aegcsa_feedback
+xdut VDD 0 IN OUT VRF 0 aegcsa_feedback
 
 .control
 set wr_singlescale
