@@ -10,16 +10,16 @@ T {lvt input pair, 75 ua each} 770 -170 0 1 0.2 0.2 {}
 T {lvt mirror diode on the inn side} 410 -390 0 1 0.2 0.2 {}
 T {lvt mirror, out inverts inn} 790 -390 0 0 0.2 0.2 {}
 T {tail, 20 units} 550 -10 0 0 0.2 0.2 {}
+T {second sink, on in the quarter range only,
+where full scale would slew out on m7 alone} 1750 -10 0 0 0.2 0.2 {}
+T {lvt switch on the drain side, about 20 ohm,
+so its gate sees no swing of out when off} 1750 -150 0 0 0.2 0.2 {}
 T {second stage, 6x the mirror
 for zero systematic offset} 1390 -390 0 0 0.2 0.2 {}
 T {sink, 60 units, slews 2 pf,
 cf and cc above 80 v/us} 1390 -10 0 0 0.2 0.2 {}
 T {nulling resistor,
 lhp zero near 60 mhz} 1190 -210 0 0 0.2 0.2 {}
-T {second sink, on in the quarter range only,
-where full scale would slew out on m7 alone} 1750 -10 0 0 0.2 0.2 {}
-T {lvt switch on the drain side, about 20 ohm,
-so its gate sees no swing of out when off} 1750 -150 0 0 0.2 0.2 {}
 T {miller capacitor, 1.31 pf drawn, 1.37 pf with the 61 ff that extraction adds between its plates} 1175 -105 0 0 0.2 0.2 {}
 N 60 -520 1380 -520 {lab=VDD}
 N 60 60 1380 60 {lab=VSS}
