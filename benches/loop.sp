@@ -1,4 +1,4 @@
-* aegcsa loop gains, csa and buffer, bootstrap on and off
+* aegcsa loop gains, csa and buffer, bootstrap on and off, csa in both gain ranges
 
 * The channel is assembled here from its blocks, as in spice/aegcsa_channel.spice,
 * because each loop is broken inside it: the csa at the amplifier output, the
@@ -70,6 +70,34 @@ reset
 ac dec 20 1k 3g
 let through = i(vcsa)
 wrdata loop_csa_off_current.txt through
+
+* csa loop in the quarter range, bootstrap on and off
+alterparam lo = 1
+alterparam enable = 1
+alterparam run = 0
+reset
+ac dec 20 1k 3g
+let driver = v(ampout)
+let load = v(out)
+wrdata loop_csa_on_lo_voltage.txt driver load
+alterparam run = 1
+reset
+ac dec 20 1k 3g
+let through = i(vcsa)
+wrdata loop_csa_on_lo_current.txt through
+alterparam enable = 0
+alterparam run = 0
+reset
+ac dec 20 1k 3g
+let driver = v(ampout)
+let load = v(out)
+wrdata loop_csa_off_lo_voltage.txt driver load
+alterparam run = 1
+reset
+ac dec 20 1k 3g
+let through = i(vcsa)
+wrdata loop_csa_off_lo_current.txt through
+alterparam lo = 0
 
 * buffer loop, enabled
 alterparam csa = 0

@@ -207,6 +207,22 @@ def settle_time(time, offset, limit, start, stop):
     return crossing(time, offset, limit, start, stop, falling=True, last=True) - start
 
 
+def overshoot(time, out, edge, middle=200e-9, late=400e-9):
+    """Peak of a step past its settled level, in percent of the settled step.
+
+    rf discharges cf by a few percent in 400 ns, so the settled level at the peak
+    comes from a straight line through the output at the times middle and late.
+    """
+    step = step_response(time, out, edge, late)
+    peak_time = time[out.index(step["extreme"])]
+    at_middle, at_late = value_at(time, out, middle), value_at(time, out, late)
+    settled = at_middle - (at_late - at_middle) * (middle - peak_time) / (late - middle)
+    final = abs(settled - step["base"])
+    if final == 0:
+        raise MeasureError(f"no settled step after {edge:g}")
+    return 100 * (step["amplitude"] - final) / final
+
+
 # benches
 
 def pulse(folder):
@@ -229,17 +245,21 @@ def pulse(folder):
 
 
 def noise(folder):
-    noise_rms = read_value(folder / "noise_total.txt", "onoise_total")
-    table = read_table(folder / "noise_gain.txt")
-    step = step_response(table["time"], table["v(out)"], 20e-9, table["time"][-1])
-    gain = step["amplitude"] / 60e-15
-    return [("onoise_uv", noise_rms * 1e6), ("gain_v_pc", gain * 1e-12), ("enc_e", noise_rms / gain / ELECTRON)]
+    figures = []
+    for suffix in ("", "_lo"):
+        noise_rms = read_value(folder / f"noise_total{suffix}.txt", "onoise_total")
+        table = read_table(folder / f"noise_gain{suffix}.txt")
+        step = step_response(table["time"], table["v(out)"], 20e-9, table["time"][-1])
+        gain = step["amplitude"] / 60e-15
+        figures += [(f"onoise{suffix}_uv", noise_rms * 1e6), (f"gain{suffix}_v_pc", gain * 1e-12),
+                    (f"enc{suffix}_e", noise_rms / gain / ELECTRON)]
+    return figures
 
 
 def loop(folder):
     figures = []
     crossover = None
-    for name in ("csa_on", "csa_off", "buffer_on", "buffer_off"):
+    for name in ("csa_on", "csa_off", "csa_on_lo", "csa_off_lo", "buffer_on", "buffer_off"):
         voltage = read_table(folder / f"loop_{name}_voltage.txt")
         current = read_table(folder / f"loop_{name}_current.txt")
         if voltage["frequency"] != current["frequency"]:
@@ -260,15 +280,7 @@ def loop(folder):
     figures.append(("one_minus_ab_10mhz_pct", value_at(closed["frequency"], shortfall, 10e6)))
 
     table = read_table(folder / "loop_overshoot.txt")
-    time, out = table["time"], table["v(out)"]
-    step = step_response(time, out, 20e-9, 400e-9)
-    # rf discharges cf by a few percent in 400 ns, so the settled level at the peak
-    # comes from a straight line through 200 ns and 400 ns
-    peak_time = time[out.index(step["extreme"])]
-    middle, late = value_at(time, out, 200e-9), value_at(time, out, 400e-9)
-    settled = middle - (late - middle) * (200e-9 - peak_time) / 200e-9
-    final = abs(settled - step["base"])
-    figures.append(("overshoot_pct", 100 * (step["amplitude"] - final) / final))
+    figures.append(("overshoot_pct", overshoot(table["time"], table["v(out)"], 20e-9)))
     return figures
 
 
@@ -403,6 +415,37 @@ def pileup(folder, first_edge=10e-6, charge=0.6e-12, window_length=300e-9):
     return figures
 
 
+def gain_range(folder, edge=20e-9):
+    """The quarter range: gain, rise at full scale, overshoot at both ends, the ratio of the two
+    ranges at 0.6 pC, and OUT's settle after GAIN_LO rises and after it falls."""
+    figures, steps = [], {}
+    for charge, name in ((0.24e-12, "0p24"), (0.8e-12, "0p8"), (2.4e-12, "2p4"), (0.6e-12, "0p6_lo"), (0.6e-12, "0p6_default")):
+        table = read_table(folder / f"range_{name}.txt")
+        step = step_response(table["time"], table["v(out)"], edge, table["time"][-1])
+        if not step["falling"]:
+            raise MeasureError(f"range_{name}: OUT rises, the channel must invert")
+        steps[name] = (step, table)
+        if name in ("0p24", "0p8", "2p4"):
+            figures.append(("gain_lo_mv_fc", step["amplitude"] / charge * 1e-12))
+    figures.append(("rise_lo_ns", steps["2p4"][0]["rise"] * 1e9))
+    for name in ("0p24", "2p4"):
+        table = steps[name][1]
+        value = overshoot(table["time"], table["v(out)"], edge)
+        figures += [(f"overshoot_lo_{name}_pct", value), ("overshoot_lo_pct", value)]
+    default, quarter = steps["0p6_default"][0]["amplitude"], steps["0p6_lo"][0]["amplitude"]
+    figures += [("gain_default_0p6_mv_fc", default / 0.6), ("gain_lo_0p6_mv_fc", quarter / 0.6)]
+    figures.append(("range_ratio", default / quarter))
+
+    table = read_table(folder / "range_toggle.txt")
+    time = table["time"]
+    offset = [abs(o - i) for o, i in zip(table["v(out)"], table["v(in)"])]
+    for name, change, stop in (("rise", 5e-6, 125e-6), ("fall", 125e-6, time[-1])):
+        _, moved = window(time, offset, change, stop)
+        settle = settle_time(time, offset, 0.01, change, stop - 0.1e-6) * 1e6
+        figures += [(f"offset_peak_{name}_mv", 1000 * max(moved)), (f"settle_{name}_us", settle), ("settle_us", settle)]
+    return figures
+
+
 def gain_db(frequency, values, at):
     """Magnitude in dB of a complex response at one frequency, interpolated on a log axis."""
     if not frequency[0] <= at <= frequency[-1]:
@@ -433,7 +476,7 @@ def supply(folder, step_time=10e-6, span=30e-6):
     return figures
 
 
-BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply}
+BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range}
 
 
 def main(argv):

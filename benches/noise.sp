@@ -1,15 +1,19 @@
-* aegcsa noise, enc estimate with the buffer enabled
+* aegcsa noise, enc estimate with the buffer enabled, in both gain ranges
 
 .include spice/aegcsa_channel.spice
+
+.param lo=0
 
 * supplies and reference
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
 
 * channel
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO aegcsa_channel
 vbufen ENP 0 {vdd}
 renable ENP EN 1k
+vgain GAINP 0 {vdd*lo}
+rgain GAINP GAIN_LO 1k
 cload OUT 0 2p
 
 * detector, ac source for .noise and a 0.06 pC pulse for the gain
@@ -32,6 +36,16 @@ print onoise_total > noise_total.txt
 save v(out)
 tran 0.05n 300n
 wrdata noise_gain.txt v(out)
+
+* the same in the quarter range
+alterparam lo = 1
+reset
+noise v(out) idet dec 20 10k 100meg
+setplot noise4
+print onoise_total > noise_total_lo.txt
+save v(out)
+tran 0.05n 300n
+wrdata noise_gain_lo.txt v(out)
 .endc
 
 .end

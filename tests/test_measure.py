@@ -469,3 +469,132 @@ def test_supply_garbled_step_fails(tmp_path):
     (tmp_path / "supply_step.txt").write_text("time v(out)\n0 0.95\n1e-6 nan?\n")
     with pytest.raises(MeasureError):
         measure.supply(tmp_path)
+
+
+# overshoot and the quarter range
+
+def ringing_step(amplitude, overshoot_share, edge=20e-9, stop=400e-9, base=0.95, points=8001, droop=0.0):
+    """A falling step with one overshoot bump that peaks 15 ns after the edge at overshoot_share of
+    the step, and a slow linear droop back towards base."""
+    rows = []
+    for index in range(points):
+        t = index * stop / (points - 1)
+        out = base
+        if t > edge:
+            age = t - edge
+            settled = amplitude * (1 - droop * age / stop)
+            bump = overshoot_share * (age / 15e-9) * math.exp(1 - age / 15e-9)
+            out -= settled * (1 - math.exp(-age / 1e-9)) + amplitude * bump
+        rows.append((t, out))
+    return rows
+
+
+def test_overshoot_of_a_clean_step_is_near_zero():
+    time, out = zip(*ringing_step(0.24, 0.0))
+    assert measure.overshoot(list(time), list(out), 20e-9) == pytest.approx(0.0, abs=0.01)
+
+
+def test_overshoot_grows_with_the_ringing():
+    small = measure.overshoot(*map(list, zip(*ringing_step(0.24, 0.01))), 20e-9)
+    large = measure.overshoot(*map(list, zip(*ringing_step(0.24, 0.02))), 20e-9)
+    assert small == pytest.approx(1.0, rel=0.1)
+    assert large == pytest.approx(2.0, rel=0.1)
+
+
+def test_overshoot_ignores_a_slow_droop():
+    time, out = zip(*ringing_step(0.6, 0.0, droop=0.05))
+    assert measure.overshoot(list(time), list(out), 20e-9) == pytest.approx(0.0, abs=0.05)
+
+
+def range_tables(path, quarter=0.25, default=1.0, ringing=0.0, offsets=(0.04, 0.03), settle=2e-6):
+    for name, charge, gain in (("0p24", 0.24, quarter), ("0p8", 0.8, quarter), ("2p4", 2.4, quarter),
+                               ("0p6_lo", 0.6, quarter), ("0p6_default", 0.6, default)):
+        write_table(path / f"range_{name}.txt", ["time", "v(out)"], ringing_step(charge * gain, ringing))
+    rows = []
+    for index in range(24501):
+        t = index * 10e-9
+        near, out = 0.95, 0.95
+        for change, peak in zip((5e-6, 125e-6), offsets):
+            if t > change:
+                out += peak * math.exp(-(t - change) / settle) * (1 if change < 100e-6 else -1)
+        rows.append((t, out, near))
+    write_table(path / "range_toggle.txt", ["time", "v(out)", "v(in)"], rows)
+
+
+def test_range_gains_ratio_and_settle(tmp_path):
+    range_tables(tmp_path)
+    figures = measure.gain_range(tmp_path)
+    gains = [value for name, value in figures if name == "gain_lo_mv_fc"]
+    assert gains == pytest.approx([0.25, 0.25, 0.25], rel=0.005)
+    values = dict(figures)
+    assert values["range_ratio"] == pytest.approx(4.0, rel=0.005)
+    assert values["rise_lo_ns"] == pytest.approx(math.log(9), rel=0.05)
+    assert values["overshoot_lo_pct"] == pytest.approx(0.0, abs=0.05)
+    # 40 mV and 30 mV decaying with 2 us reach 10 mV after 2 us ln 4 and 2 us ln 3
+    assert values["settle_rise_us"] == pytest.approx(2 * math.log(4), rel=0.01)
+    assert values["settle_fall_us"] == pytest.approx(2 * math.log(3), rel=0.01)
+    assert [value for name, value in figures if name == "settle_us"] == [values["settle_rise_us"], values["settle_fall_us"]]
+
+
+def test_range_swapped_gains_read_a_quarter(tmp_path):
+    range_tables(tmp_path, quarter=1.0, default=0.25)
+    values = dict(measure.gain_range(tmp_path))
+    assert values["range_ratio"] == pytest.approx(0.25, rel=0.005)
+
+
+def test_range_overshoot_at_both_ends(tmp_path):
+    range_tables(tmp_path, ringing=0.02)
+    figures = measure.gain_range(tmp_path)
+    both = [value for name, value in figures if name == "overshoot_lo_pct"]
+    assert both == pytest.approx([2.0, 2.0], rel=0.1)
+
+
+def test_range_offset_that_never_settles_fails(tmp_path):
+    range_tables(tmp_path, settle=1e-3)
+    with pytest.raises(MeasureError):
+        measure.gain_range(tmp_path)
+
+
+def test_range_rising_output_fails(tmp_path):
+    range_tables(tmp_path, quarter=-0.25)
+    with pytest.raises(MeasureError):
+        measure.gain_range(tmp_path)
+
+
+def test_range_garbled_run_fails(tmp_path):
+    range_tables(tmp_path)
+    (tmp_path / "range_2p4.txt").write_text("time v(out)\n0 0.95\nnot a number\n")
+    with pytest.raises(MeasureError):
+        measure.gain_range(tmp_path)
+
+
+# noise in both ranges
+
+def noise_files(path, default=(438e-6, 0.06), quarter=(190e-6, 0.015)):
+    for suffix, (rms, step) in (("", default), ("_lo", quarter)):
+        (path / f"noise_total{suffix}.txt").write_text(f"onoise_total = {rms:.6e}\n")
+        time, out = exponential_step(-step, 3e-9)
+        write_table(path / f"noise_gain{suffix}.txt", ["time", "v(out)"], list(zip(time, out)))
+
+
+def test_noise_enc_in_both_ranges(tmp_path):
+    noise_files(tmp_path)
+    values = dict(measure.noise(tmp_path))
+    # 0.06 V from 60 fC is 1 V/pC, so 438 uV rms is 438e-6 / 1e12 / 1.602e-19 electrons
+    assert values["enc_e"] == pytest.approx(438e-6 / 1e12 / 1.602177e-19, rel=0.01)
+    assert values["gain_lo_v_pc"] == pytest.approx(0.25, rel=0.01)
+    assert values["enc_lo_e"] == pytest.approx(190e-6 / 0.25e12 / 1.602177e-19, rel=0.01)
+
+
+def test_noise_without_the_quarter_range_fails(tmp_path):
+    noise_files(tmp_path)
+    (tmp_path / "noise_total_lo.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.noise(tmp_path)
+
+
+def test_noise_garbled_total_fails(tmp_path):
+    noise_files(tmp_path)
+    (tmp_path / "noise_total_lo.txt").write_text("onoise_total = lots\n")
+    with pytest.raises(MeasureError):
+        measure.noise(tmp_path)
