@@ -130,7 +130,7 @@ flow:
 # crossings of the supply, temperature and passive ranges, outside ci; each
 # block's shortest bench at every crossing corner, logged in build/crossings
 CROSSING_CORNERS := ss_cold_vddhigh ff_hot_vddlow ss_cold_caplow ss_hot_caplow ff_cold_caphigh ff_hot_caphigh
-CROSSING_BENCHES := crossings/aegcsa_crossings.toml:inject,pulse,loop,power,startup \
+CROSSING_BENCHES := crossings/aegcsa_crossings.toml:inject,pulse,loop,power,startup,range \
 	crossings/aegcsa_amp_crossings.toml:amp crossings/aegcsa_buffer_crossings.toml:buffer \
 	crossings/aegcsa_feedback_crossings.toml:feedback crossings/aegcsa_bias_crossings.toml:bias
 

@@ -24,6 +24,10 @@ COLUMNS = [
     ("PM csa on, off (deg)", "loop", ("pm_csa_on_deg", "pm_csa_off_deg"), "pair"),
     ("PM buffer (deg)", "loop", "pm_buffer_deg", "low"),
     ("1 - Ab at crossover (%)", "loop", "one_minus_ab_pct", "one"),
+    ("PM quarter range on, off (deg)", "loop", ("pm_csa_on_lo_deg", "pm_csa_off_lo_deg"), "pair"),
+    ("Quarter gain (mV/fC)", "range", "gain_lo_mv_fc", "range"),
+    ("Range ratio", "range", "range_ratio", "one"),
+    ("Quarter overshoot (%)", "range", "overshoot_lo_pct", "high"),
     ("Power (mW)", "power", "supply_mw", "one"),
     ("Start-up (ms)", "startup", "ready_ms", "one"),
     ("Code 15 (pC)", "inject", "q_code15_pc", "one"),
@@ -32,6 +36,7 @@ COLUMNS = [
     ("Amp UGF (MHz)", "amp", "ugf_mhz", "one"),
     ("Buffer 1 - Ab at 10 MHz (%)", "buffer", "one_minus_ab_pct", "one"),
     ("Cf ratio", "feedback", "cf_ratio", "one"),
+    ("Cf with S on over off", "feedback", "cap_ratio_lo", "one"),
     ("VCM (V)", "bias", "vcm_v", "one"),
 ]
 
@@ -65,6 +70,8 @@ def cell(values, bench, figure, style):
         return f"{min(numbers):.4g} to {max(numbers):.4g}"
     if style == "low":
         return f"{min(numbers):.4g}"
+    if style == "high":
+        return f"{max(numbers):.4g}"
     return f"{numbers[0]:.4g}"
 
 

@@ -1,7 +1,7 @@
 """Datasheet curves from the tt runs that `make datasheet-plots` leaves in build/plots.
 
-Every curve is the channel with the amp, buffer and feedback extracted from their
-layouts (capacitance only) and bias and injection as schematics, at tt.
+Every curve is the channel with its five blocks extracted from their layouts
+(capacitance only), joined by the hand-written top, at tt.
 """
 
 import csv
@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import measure
 
 RUNS = Path("build/plots")
-SOURCE = "extracted amp, buffer and feedback; tt"
+SOURCE = "every block extracted, hand-written top; tt"
 
 
 def finish(figure, path, made_by, source=SOURCE):
@@ -28,23 +28,31 @@ def finish(figure, path, made_by, source=SOURCE):
 
 
 def pulse(folder, path):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    figure, (default, quarter) = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True)
     for mode, style in ((1, "-"), (0, "--")):
         for charge, colour in (("0p06", "C0"), ("0p2", "C1"), ("0p6", "C2")):
             table = measure.read_table(folder / f"pulse_{charge}_{mode}.txt")
             label = f"{charge.replace('p', '.')} pC, bootstrap {'on' if mode else 'off'}"
-            axes.plot([t * 1e9 for t in table["time"]], table["v(out)"], style, color=colour, label=label)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("OUT (V)")
-    axes.set_title("Pulse response, 10 pF detector, 2 ns current pulse at 20 ns")
-    axes.legend(fontsize=7, ncol=2)
-    axes.grid(alpha=0.3)
+            default.plot([t * 1e9 for t in table["time"]], table["v(out)"], style, color=colour, label=label)
+    for charge, colour in (("0p24", "C0"), ("0p8", "C1"), ("2p4", "C2")):
+        table = measure.read_table(folder / f"pulse_lo_{charge}.txt")
+        label = f"{charge.replace('p', '.')} pC, bootstrap on"
+        quarter.plot([t * 1e9 for t in table["time"]], table["v(out)"], color=colour, label=label)
+    default.set_ylabel("OUT (V)")
+    default.set_title("GAIN_LO low", fontsize=9)
+    quarter.set_title("GAIN_LO high, quarter gain", fontsize=9)
+    for axes in (default, quarter):
+        axes.set_xlabel("time (ns)")
+        axes.legend(fontsize=7)
+        axes.grid(alpha=0.3)
+    figure.suptitle("Pulse response, 10 pF detector, 2 ns current pulse at 20 ns", fontsize=10)
     finish(figure, path, "make datasheet-plots (doc/plots/pulse_family.sp)")
 
 
 def loops(folder, path):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
-    for name, label in (("csa_on", "CSA, bootstrap on"), ("csa_off", "CSA, bootstrap off"), ("buffer_on", "buffer")):
+    for name, label in (("csa_on", "CSA, bootstrap on"), ("csa_off", "CSA, bootstrap off"),
+                        ("csa_on_lo", "CSA, quarter range, bootstrap on"), ("buffer_on", "buffer")):
         voltage = measure.read_table(folder / f"loop_{name}_voltage.txt")
         current = measure.read_table(folder / f"loop_{name}_current.txt")
         gain = measure.loop_gain(voltage["driver"], voltage["load"], current["through"])

@@ -1,17 +1,19 @@
-* aegcsa pulse response for the datasheet, 0.06, 0.2 and 0.6 pC, bootstrap on and off
+* aegcsa pulse response for the datasheet, 0.06, 0.2 and 0.6 pC, bootstrap on and off, and the quarter range
 
 .include spice/aegcsa_channel.spice
 
-.param qamp=300u enable=1
+.param qamp=300u enable=1 lo=0
 
 * supplies and reference
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
 
 * channel
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO aegcsa_channel
 vbufen ENP 0 {vdd*enable}
 renable ENP EN 1k
+vgain GAINP 0 {vdd*lo}
+rgain GAINP GAIN_LO 1k
 cload OUT 0 2p
 
 * detector
@@ -47,6 +49,22 @@ foreach mode 1 0
   meas tran lowest min v(out)
   print lowest
 end
+
+* quarter range, bootstrap on, 0.24, 0.8 and 2.4 pC
+alterparam enable = 1
+alterparam lo = 1
+alterparam qamp = 120u
+reset
+tran 0.1n 400n
+wrdata pulse_lo_0p24.txt v(out)
+alterparam qamp = 400u
+reset
+tran 0.1n 400n
+wrdata pulse_lo_0p8.txt v(out)
+alterparam qamp = 1.2m
+reset
+tran 0.1n 400n
+wrdata pulse_lo_2p4.txt v(out)
 .endc
 
 .end
