@@ -311,11 +311,14 @@ def testmode(folder, threshold_share=0.5):
 
 
 def power(folder):
-    table = read_table(folder / "power.txt")
-    supply = [-v * i for v, i in zip(table["v(vdd)"], table["i(vdd)"])]
-    current = [-i for i in table["i(vdd)"]]
-    return [("supply_ma", average(table["time"], current, 10e-6, 20e-6) * 1e3),
-            ("supply_mw", average(table["time"], supply, 10e-6, 20e-6) * 1e3)]
+    figures = []
+    for suffix in ("", "_lo"):
+        table = read_table(folder / f"power{suffix}.txt")
+        supply = [-v * i for v, i in zip(table["v(vdd)"], table["i(vdd)"])]
+        current = [-i for i in table["i(vdd)"]]
+        figures += [(f"supply{suffix}_ma", average(table["time"], current, 10e-6, 20e-6) * 1e3),
+                    (f"supply{suffix}_mw", average(table["time"], supply, 10e-6, 20e-6) * 1e3)]
+    return figures
 
 
 def startup(folder):

@@ -598,3 +598,25 @@ def test_noise_garbled_total_fails(tmp_path):
     (tmp_path / "noise_total_lo.txt").write_text("onoise_total = lots\n")
     with pytest.raises(MeasureError):
         measure.noise(tmp_path)
+
+
+# supply power in both ranges
+
+def power_tables(path, currents=(1.28e-3, 1.68e-3), vdd=1.8):
+    for suffix, current in zip(("", "_lo"), currents):
+        rows = [(index * 10e-9, vdd, -current) for index in range(2001)]
+        write_table(path / f"power{suffix}.txt", ["time", "v(vdd)", "i(vdd)"], rows)
+
+
+def test_power_in_both_ranges(tmp_path):
+    power_tables(tmp_path)
+    values = dict(measure.power(tmp_path))
+    assert values["supply_mw"] == pytest.approx(1.28e-3 * 1.8 * 1e3, rel=1e-6)
+    assert values["supply_lo_ma"] == pytest.approx(1.68, rel=1e-6)
+
+
+def test_power_without_the_quarter_range_fails(tmp_path):
+    power_tables(tmp_path)
+    (tmp_path / "power_lo.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.power(tmp_path)
