@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module aegcsa_channel_model(vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3);
-  inout vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3;
-  electrical vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3;
+module aegcsa_channel_model(vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3, gain_lo);
+  inout vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3, gain_lo;
+  electrical vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, inj3, gain_lo;
   electrical first, second, third;
 
 `include "aegcsa_channel_defaults.vams"
@@ -23,15 +23,24 @@ module aegcsa_channel_model(vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, in
     end
   endfunction
 
+  real quarter, feedback_c, feedback_r, limit, input_c, fall;
   real error, drive, rate, swing, target, moved, growth, pull, enable, near, push;
 
   analog begin
+
+    // range, the quarter gain's values while gain_lo is high
+    quarter = 0.5 * (1 + tanh((V(gain_lo, vss) - 0.5 * V(vdd, vss)) / 50m));
+    feedback_c = cf + quarter * (cf_lo - cf);
+    feedback_r = rf + quarter * (rf_lo - rf);
+    limit = ilim_fall + quarter * (ilim_fall_lo - ilim_fall);
+    input_c = cin + quarter * (cin_lo - cin);
+    fall = slew_fall + quarter * (slew_fall_lo - slew_fall);
 
     // amplifier, first pole with its slew limit
     error = vcm - V(in, vss);
     drive = `M_TWO_PI * f1 * a0 * error;
     if (drive < 0)
-      rate = slew_fall * tanh(drive / slew_fall);
+      rate = fall * tanh(drive / fall);
     else
       rate = slew_rise * tanh(drive / slew_rise);
     I(first, vss) <+ cnode * (ddt(V(first, vss)) + `M_TWO_PI * f1 * V(first, vss) - rate);
@@ -48,15 +57,15 @@ module aegcsa_channel_model(vdd, vss, in, out, far, buf_en, inj0, inj1, inj2, in
     // feedback: cf, and rf with the current limit of its return below in and its
     // exponential rise above
     moved = V(out, in);
-    growth = vrise / rf * (limexp(moved / vrise) - 1);
+    growth = vrise / feedback_r * (limexp(moved / vrise) - 1);
     if (moved < 0)
-      pull = ilim_fall * tanh(moved / (ilim_fall * rf));
+      pull = limit * tanh(moved / (limit * feedback_r));
     else
       pull = growth;
-    I(out, in) <+ cf * ddt(V(out, in)) + pull;
+    I(out, in) <+ feedback_c * ddt(V(out, in)) + pull;
 
-    // amplifier input, injection array and wiring
-    I(in, vss) <+ cin * ddt(V(in, vss));
+    // amplifier input, injection array, switch and wiring
+    I(in, vss) <+ input_c * ddt(V(in, vss));
 
     // bootstrap buffer, its input on vcm while buf_en is low
     enable = 0.5 * (1 + tanh((V(buf_en, vss) - 0.5 * V(vdd, vss)) / 50m));

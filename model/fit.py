@@ -33,6 +33,7 @@ PARAMETERS = [
     ("f3", "Hz", "amplifier third pole"),
     ("slew_fall", "V/s", "falling slew at the first pole"),
     ("slew_rise", "V/s", "rising slew at the first pole"),
+    ("slew_fall_lo", "V/s", "falling slew at the first pole, quarter gain"),
     ("out_low", "V", "lowest output"),
     ("out_high", "V", "highest output"),
     ("soft", "V", "knee of the output range"),
@@ -40,7 +41,11 @@ PARAMETERS = [
     ("rf", "Ohm", "feedback resistance at small signal"),
     ("ilim_fall", "A", "rf current with out below in"),
     ("vrise", "V", "exponential knee of rf with out above in"),
+    ("cf_lo", "F", "feedback capacitance, quarter gain"),
+    ("rf_lo", "Ohm", "feedback resistance at small signal, quarter gain"),
+    ("ilim_fall_lo", "A", "rf current with out below in, quarter gain"),
     ("cin", "F", "capacitance from in to ground"),
+    ("cin_lo", "F", "capacitance from in to ground, quarter gain"),
     ("gmb", "S", "buffer transconductance"),
     ("ibuf", "A", "buffer output current limit"),
     ("gob", "S", "buffer output conductance"),
@@ -52,13 +57,19 @@ PARAMETERS = [
 
 # parameters that may be negative, and those that may be zero
 SIGNED = ("vcm", "out_low", "out_high")
-MAY_BE_ZERO = ("cin", "gob", "cfar", "ca", "idd")
+MAY_BE_ZERO = ("cin", "cin_lo", "gob", "cfar", "ca", "idd")
 
 # the output range's knee is a choice of the model, not a fit
 SOFT = 0.02
 
-# the pulse bench's own case: 0.6 pc as 300 ua for 2 ns, 10 pf detector, bootstrap on
-PULSE = {"charge": 0.6e-12, "cdet": 10e-12, "enable": 1, "stop": 300e-9}
+# the pulse bench's own case: 0.6 pc as 300 ua for 2 ns, 10 pf detector, bootstrap on,
+# and its full scale in the quarter gain range
+PULSE = {"charge": 0.6e-12, "cdet": 10e-12, "enable": 1, "stop": 300e-9, "gain_lo": 0}
+PULSE_LO = dict(PULSE, charge=2.4e-12, gain_lo=1)
+
+# full scale of the amplifier's slew bench in each range, through a capacitor from a 0.6 v step
+SLEW = {"charge": 0.6e-12, "gain_lo": 0}
+SLEW_LO = {"charge": 2.4e-12, "gain_lo": 1}
 
 
 # solvers
@@ -287,6 +298,13 @@ class Runner:
             raise MeasureError(f"{deck.name}: ngspice failed ({status}): {' | '.join(failed[:3])}")
         return log
 
+    def below(self, name):
+        """A runner in a folder of its own under this one, so that a second run of a deck keeps its files apart."""
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        spice_init(folder)
+        return Runner(folder, self.header, self.netlist)
+
 
 def spice_init(folder):
     """The kit's ngspice start-up settings (libs.tech/ngspice/spinit), and the model."""
@@ -317,7 +335,53 @@ def defaults_text(values, corner):
     return "\n".join(lines) + "\n"
 
 
-def fit_blocks(runner, vdd):
+def feedback_fit(folder):
+    """Cf, Rf at small signal, the current limit and knee of its return, and the capacitance from IN to
+    ground, from the feedback block's runs in folder."""
+    table = read_table(folder / "feedback_ac.txt")
+    result = {"cf": capacitance(table["frequency"], table["across"], 10e6)}
+    leak = conductance(table["frequency"], table["across"], 10)
+    if leak <= 0:
+        raise MeasureError(f"rf conducts {leak:g} S at small signal")
+    result["rf"] = 1 / leak
+    result["ground"] = capacitance(table["frequency"], table["near"], 10e6) - result["cf"]
+    if result["cf"] <= 0 or result["ground"] < 0:
+        raise MeasureError(f"cf {result['cf']:g} F and {result['ground']:g} F from in to ground")
+    table = read_table(folder / "feedback_dc.txt")
+    sweep, current = table["v-sweep"], table["current"]
+    below = [(v, i) for v, i in zip(sweep, current) if v <= 0]
+    above = [(v, i) for v, i in zip(sweep, current) if v >= 0]
+    result["ilim_fall"] = limited_fit(*zip(*below), leak)
+    result["vrise"] = exponential_fit(*zip(*above), result["rf"])
+    return result
+
+
+def amplifier_slew(runner, params, setting):
+    """Falling and rising 20-80 % rates of the amplifier's slew bench in one range."""
+    runner.run(BLOCKS / "amp_slew.sp", dict(params, **setting))
+    table = read_table(runner.folder / "amp_slew.txt")
+    return slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
+
+
+def matched_slew(runner, values, params, alone, keys, target):
+    """Scales the slews named by keys from their values together until the model's own slew bench falls
+    at the target rate, with the model's capacitances at IN replaced by those of alone, and returns the
+    model's falling and rising rates."""
+    start = {key: values[key] for key in keys}
+
+    def falling(scale):
+        values.update((key, scale * start[key]) for key in keys)
+        runner.run(BLOCKS / "amp_slew_model.sp", params, cells=False, card=model_card(dict(values, **alone)))
+        table = read_table(runner.folder / "amp_slew_model.txt")
+        falling.reached = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
+        return falling.reached[0] / target
+
+    falling(slew_scale(falling))
+    return falling.reached
+
+
+def fit_blocks(runner, high, vdd):
+    """Parameters from the block runs, the quarter range's in high's folder, and the slew rates reached."""
     values = {}
     folder = runner.folder
 
@@ -343,20 +407,12 @@ def fit_blocks(runner, vdd):
         raise MeasureError(f"output range {values['out_low']:.3f} to {values['out_high']:.3f} V does not hold vcm")
     values["soft"] = SOFT
 
-    runner.run(BLOCKS / "feedback.sp", params)
-    table = read_table(folder / "feedback_ac.txt")
-    values["cf"] = capacitance(table["frequency"], table["across"], 10e6)
-    leak = conductance(table["frequency"], table["across"], 10)
-    if leak <= 0:
-        raise MeasureError(f"rf conducts {leak:g} S at small signal")
-    values["rf"] = 1 / leak
-    feedback_ground = capacitance(table["frequency"], table["near"], 10e6) - values["cf"]
-    table = read_table(folder / "feedback_dc.txt")
-    sweep, current = table["v-sweep"], table["current"]
-    below = [(v, i) for v, i in zip(sweep, current) if v <= 0]
-    above = [(v, i) for v, i in zip(sweep, current) if v >= 0]
-    values["ilim_fall"] = limited_fit(*zip(*below), 1 / values["rf"])
-    values["vrise"] = exponential_fit(*zip(*above), values["rf"])
+    runner.run(BLOCKS / "feedback.sp", dict(params, gain_lo=0))
+    feedback = feedback_fit(folder)
+    values.update((key, feedback[key]) for key in ("cf", "rf", "ilim_fall", "vrise"))
+    high.run(BLOCKS / "feedback.sp", dict(params, gain_lo=1))
+    quarter = feedback_fit(high.folder)
+    values.update((f"{key}_lo", quarter[key]) for key in ("cf", "rf", "ilim_fall"))
 
     runner.run(BLOCKS / "buffer.sp", params)
     table = read_table(folder / "buffer_dc.txt")
@@ -375,29 +431,23 @@ def fit_blocks(runner, vdd):
     table = read_table(folder / "inject_charge.txt")
     values["cunit"] = injected_charge(table["time"], table["current"]) / (15 * vdd)
 
-    values["cin"] = amp_input + buffer_input + inject_input + feedback_ground
+    values["cin"] = amp_input + buffer_input + inject_input + feedback["ground"]
+    values["cin_lo"] = amp_input + buffer_input + inject_input + quarter["ground"]
     values["idd"] = bias["isupply"] + amp_supply + buffer_supply
 
-    # slew at the first pole, scaled until the model's own slew bench falls at the amplifier's
-    # rate. The rising step is mostly set by the poles, so it takes the same scale.
-    runner.run(BLOCKS / "amp_slew.sp", params)
-    table = read_table(folder / "amp_slew.txt")
-    target = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
-
-    def falling(scale):
-        values["slew_fall"], values["slew_rise"] = scale * target[0], scale * target[1]
-        alone = dict(values, cin=amp_input, ca=0.0)
-        runner.run(BLOCKS / "amp_slew_model.sp", params, cells=False, card=model_card(alone))
-        table = read_table(folder / "amp_slew_model.txt")
-        falling.reached = slew_rates(table["time"], table["v(out)"], 20e-9, 220.1e-9)
-        return falling.reached[0] / target[0]
-
-    scale = slew_scale(falling)
-    falling(scale)
-    reached = falling.reached
+    # slew at the first pole, for each range scaled until the model's own slew bench falls at the
+    # amplifier's rate. The rising step is mostly set by the poles, so it takes the low range's scale.
+    target = amplifier_slew(runner, params, SLEW)
+    target_lo = amplifier_slew(high, params, SLEW_LO)
+    values.update(slew_fall=target[0], slew_rise=target[1], slew_fall_lo=target_lo[0])
+    alone = {"cin": amp_input + feedback["ground"], "cin_lo": amp_input + quarter["ground"], "ca": 0.0}
+    reached = matched_slew(runner, values, dict(params, **SLEW), alone, ("slew_fall", "slew_rise"), target[0])
+    reached_lo = matched_slew(high, values, dict(params, **SLEW_LO), alone, ("slew_fall_lo",), target_lo[0])
 
     check(values)
-    return values, {"slew_fall": target[0], "slew_rise": target[1], "model_slew_fall": reached[0], "model_slew_rise": reached[1]}
+    return values, {"slew_fall": target[0], "slew_rise": target[1], "model_slew_fall": reached[0],
+                    "model_slew_rise": reached[1], "slew_fall_lo": target_lo[0], "model_slew_fall_lo": reached_lo[0],
+                    "vrise_lo": quarter["vrise"]}
 
 
 def pulse_rise(path, charge):
@@ -424,12 +474,18 @@ def main():
     spice_init(folder)
 
     try:
-        values, amplifier = fit_blocks(runner, vdd)
+        high = runner.below("gain_lo")
+        values, rates = fit_blocks(runner, high, vdd)
         runner.run(ROOT / "model" / "pulse_channel.sp", PULSE)
         transistor_rise, transistor_gain = pulse_rise(folder / "pulse_channel.txt", PULSE["charge"])
         runner.run(ROOT / "model" / "pulse_model.sp", PULSE, cells=False, card=model_card(values))
         model_rise, model_gain = pulse_rise(folder / "pulse_model.txt", PULSE["charge"])
+        high.run(ROOT / "model" / "pulse_channel.sp", PULSE_LO)
+        transistor_rise_lo, transistor_gain_lo = pulse_rise(high.folder / "pulse_channel.txt", PULSE_LO["charge"])
+        high.run(ROOT / "model" / "pulse_model.sp", PULSE_LO, cells=False, card=model_card(values))
+        model_rise_lo, model_gain_lo = pulse_rise(high.folder / "pulse_model.txt", PULSE_LO["charge"])
         error = rise_error(model_rise, transistor_rise)
+        error_lo = rise_error(model_rise_lo, transistor_rise_lo)
     except MeasureError as problem:
         print(f"model error: {problem}", file=sys.stderr)
         return 1
@@ -437,8 +493,14 @@ def main():
     (folder / DEFAULTS).write_text(defaults_text(values, corner))
     figures = [("rise_error_pct", error), ("rise_ns", model_rise * 1e9), ("gain_mv_fc", model_gain),
                ("transistor_rise_ns", transistor_rise * 1e9), ("transistor_gain_mv_fc", transistor_gain),
-               ("amp_slew_fall_v_us", amplifier["slew_fall"] * 1e-6), ("amp_slew_rise_v_us", amplifier["slew_rise"] * 1e-6),
-               ("model_slew_fall_v_us", amplifier["model_slew_fall"] * 1e-6), ("model_slew_rise_v_us", amplifier["model_slew_rise"] * 1e-6)]
+               ("rise_error_lo_pct", error_lo), ("rise_lo_ns", model_rise_lo * 1e9), ("gain_lo_mv_fc", model_gain_lo),
+               ("transistor_rise_lo_ns", transistor_rise_lo * 1e9), ("transistor_gain_lo_mv_fc", transistor_gain_lo),
+               ("amp_slew_fall_v_us", rates["slew_fall"] * 1e-6), ("amp_slew_rise_v_us", rates["slew_rise"] * 1e-6),
+               ("model_slew_fall_v_us", rates["model_slew_fall"] * 1e-6),
+               ("model_slew_rise_v_us", rates["model_slew_rise"] * 1e-6),
+               ("amp_slew_fall_lo_v_us", rates["slew_fall_lo"] * 1e-6),
+               ("model_slew_fall_lo_v_us", rates["model_slew_fall_lo"] * 1e-6),
+               ("vrise_lo_mv", rates["vrise_lo"] * 1e3)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     for key, unit, _ in PARAMETERS:

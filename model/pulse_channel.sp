@@ -5,9 +5,11 @@
 
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO aegcsa_channel
 vbufen ENP 0 {vdd*enable}
 renable ENP EN 1k
+vgainlo GAIN_LOP 0 {vdd*gain_lo}
+rgainlo GAIN_LOP GAIN_LO 1k
 cload OUT 0 2p
 
 * detector, the charge as a 2 ns pulse

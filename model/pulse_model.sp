@@ -3,9 +3,11 @@
 .csparam stop={stop}
 
 vdd VDD 0 {vdd}
-nchannel VDD 0 IN OUT FAR EN 0 0 0 0 channel
+nchannel VDD 0 IN OUT FAR EN 0 0 0 0 GAIN_LO channel
 vbufen ENP 0 {vdd*enable}
 renable ENP EN 1k
+vgainlo GAIN_LOP 0 {vdd*gain_lo}
+rgainlo GAIN_LOP GAIN_LO 1k
 cload OUT 0 2p
 
 * detector, the charge as a 2 ns pulse

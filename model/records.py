@@ -21,7 +21,7 @@ EXTRACTED = ("the channel on transistors at tt, with the amplifier, buffer and f
 
 
 def pulse(runner, name, charge, cdet, enable):
-    params = {"charge": charge, "cdet": cdet, "enable": enable, "stop": 300e-9 if enable else 1e-6}
+    params = {"charge": charge, "cdet": cdet, "enable": enable, "stop": 300e-9 if enable else 1e-6, "gain_lo": 0}
     if name == "model":
         runner.run(ROOT / "model" / "pulse_model.sp", params, cells=False, card=DEFAULT_CARD)
     else:

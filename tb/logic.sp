@@ -25,7 +25,7 @@ rinj2 INJD2 INJ2 1k
 rinj3 INJD3 INJ3 1k
 
 * channel model, loaded from build/model by the .spiceinit of the run
-nchannel VDD 0 IN OUT FAR EN INJ0 INJ1 INJ2 INJ3 channel
+nchannel VDD 0 IN OUT FAR EN INJ0 INJ1 INJ2 INJ3 0 channel
 .model channel aegcsa_channel_model
 renable VDD EN 1k
 cload OUT 0 2p

@@ -243,3 +243,100 @@ def test_slew_scale_finds_the_rate():
     assert fit.slew_scale(lambda scale: 4 * scale) == pytest.approx(0.25, rel=0.01)
     with pytest.raises(MeasureError):
         fit.slew_scale(lambda scale: 0.9 * math.tanh(scale))
+
+
+# quarter gain range
+
+def write_feedback(folder, cf, rf, limit, knee, ground):
+    """The feedback block's ac and dc tables as its deck writes them."""
+    rows = []
+    for f in (10, 5e6, 10e6):
+        across = 1 / rf + 2j * math.pi * f * cf
+        near = across + 2j * math.pi * f * ground
+        rows.append((f, across.real, across.imag, near.real, near.imag))
+    write_table(folder / "feedback_ac.txt", ["frequency", "across", "across", "near", "near"], rows)
+    sweep = [-0.75 + 0.005 * index for index in range(221)]
+    current = [limit * math.tanh(v / (limit * rf)) if v <= 0 else knee / rf * math.expm1(v / knee) for v in sweep]
+    write_table(folder / "feedback_dc.txt", ["v-sweep", "current"], zip(sweep, current))
+
+
+def test_feedback_comes_back(tmp_path):
+    write_feedback(tmp_path, 0.88e-12, 7.4e6, 5.9e-9, 0.056, 79e-15)
+    result = fit.feedback_fit(tmp_path)
+    for key, wanted in (("cf", 0.88e-12), ("rf", 7.4e6), ("ilim_fall", 5.9e-9), ("vrise", 0.056), ("ground", 79e-15)):
+        assert result[key] == pytest.approx(wanted, rel=0.01)
+
+
+def test_quarter_feedback_scales_by_four(tmp_path):
+    write_feedback(tmp_path, 4 * 0.88e-12, 7.4e6 / 4, 4 * 5.9e-9, 0.056, 0.55e-12)
+    result = fit.feedback_fit(tmp_path)
+    assert result["cf"] == pytest.approx(3.52e-12, rel=0.01)
+    assert result["rf"] == pytest.approx(1.85e6, rel=0.01)
+    assert result["ilim_fall"] == pytest.approx(23.6e-9, rel=0.01)
+    assert result["vrise"] == pytest.approx(0.056, rel=0.01)
+
+
+def test_feedback_columns_swapped_fail(tmp_path):
+    write_feedback(tmp_path, 0.88e-12, 7.4e6, 5.9e-9, 0.056, 79e-15)
+    table = fit.read_table(tmp_path / "feedback_ac.txt")
+    rows = [(f, near.real, near.imag, across.real, across.imag)
+            for f, across, near in zip(table["frequency"], table["across"], table["near"])]
+    write_table(tmp_path / "feedback_ac.txt", ["frequency", "across", "across", "near", "near"], rows)
+    with pytest.raises(MeasureError):
+        fit.feedback_fit(tmp_path)
+
+
+def test_feedback_garbled_or_missing_fails(tmp_path):
+    write_feedback(tmp_path, 0.88e-12, 7.4e6, 5.9e-9, 0.056, 79e-15)
+    (tmp_path / "feedback_dc.txt").write_text((CASES / "garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        fit.feedback_fit(tmp_path)
+    (tmp_path / "feedback_dc.txt").unlink()
+    with pytest.raises(MeasureError):
+        fit.feedback_fit(tmp_path)
+
+
+class SlewRunner:
+    """Stands in for ngspice on the model's slew bench: OUT falls at 0.8 of the card's falling slew for the
+    range that gain_lo selects, and rises at 0.9 of its rising slew."""
+
+    def __init__(self, folder):
+        self.folder, self.cards = Path(folder), []
+
+    def run(self, source, params=None, cells=True, card=None):
+        self.cards.append(card)
+        words = dict(word.split("=") for word in card.split()[3:])
+        fall = float(words["slew_fall_lo" if params["gain_lo"] else "slew_fall"])
+        time, out = ramps(0.8 * fall, 0.9 * float(words["slew_rise"]))
+        write_table(self.folder / "amp_slew_model.txt", ["time", "v(out)"], zip(time, out))
+
+
+def test_matched_slew_scales_its_own_keys(tmp_path):
+    runner = SlewRunner(tmp_path)
+    values = dict(typical(), slew_fall=50e6, slew_rise=80e6, slew_fall_lo=40e6)
+    reached = fit.matched_slew(runner, values, {"gain_lo": 0}, {"cin": 0.1e-12}, ("slew_fall", "slew_rise"), 60e6)
+    assert reached[0] == pytest.approx(60e6, rel=0.01)
+    assert values["slew_fall"] == pytest.approx(75e6, rel=0.01)
+    assert values["slew_rise"] == pytest.approx(120e6, rel=0.01)
+    assert values["slew_fall_lo"] == 40e6
+    assert " cin=1e-13 " in runner.cards[-1]
+
+    reached = fit.matched_slew(runner, values, {"gain_lo": 1}, {}, ("slew_fall_lo",), 60e6)
+    assert reached[0] == pytest.approx(60e6, rel=0.01)
+    assert values["slew_fall_lo"] == pytest.approx(75e6, rel=0.01)
+    assert values["slew_fall"] == pytest.approx(75e6, rel=0.01)
+
+
+def test_quarter_pulse_is_the_pulse_at_four_times_the_charge():
+    assert fit.PULSE_LO["charge"] == 4 * fit.PULSE["charge"]
+    assert (fit.PULSE["gain_lo"], fit.PULSE_LO["gain_lo"]) == (0, 1)
+    assert {key: value for key, value in fit.PULSE_LO.items() if key not in ("charge", "gain_lo")} == \
+        {key: value for key, value in fit.PULSE.items() if key not in ("charge", "gain_lo")}
+
+
+def test_runner_below_keeps_its_files_apart(tmp_path):
+    runner = fit.Runner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    high = runner.below("gain_lo")
+    assert high.folder == tmp_path / "gain_lo"
+    assert (high.folder / ".spiceinit").is_file()
+    assert (high.header, high.netlist) == (runner.header, runner.netlist)

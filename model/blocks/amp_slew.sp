@@ -3,13 +3,14 @@
 vdd VDD 0 {vdd}
 vcm VCM 0 {vcm}
 vrf VRF 0 {vrf}
+vgain GAIN_LO 0 {vdd*gain_lo}
 ib VDD IB {iamp}
-xdut VDD 0 IB VCM IN OUT 0 aegcsa_amp
-xfeedback VDD 0 IN OUT VRF 0 aegcsa_feedback
+xdut VDD 0 IB VCM IN OUT GAIN_LO aegcsa_amp
+xfeedback VDD 0 IN OUT VRF GAIN_LO aegcsa_feedback
 cload OUT 0 2p
 
-* 0.6 pc through 1 pf, in and out again
-cinput IN STEP 1p
+* full scale through a capacitor from a 0.6 v step, in and out again
+cinput IN STEP {charge/0.6}
 vstep STEP 0 pulse(0 0.6 20n 0.1n 0.1n 200n 1)
 
 .control

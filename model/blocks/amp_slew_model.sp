@@ -1,11 +1,12 @@
 * verilog-a amplifier alone, the same slew bench as the transistors
 
 vdd VDD 0 {vdd}
-nchannel VDD 0 IN OUT FAR 0 0 0 0 0 channel
+vgain GAIN_LO 0 {vdd*gain_lo}
+nchannel VDD 0 IN OUT FAR 0 0 0 0 0 GAIN_LO channel
 cload OUT 0 2p
 
-* 0.6 pc through 1 pf, in and out again
-cinput IN STEP 1p
+* full scale through a capacitor from a 0.6 v step, in and out again
+cinput IN STEP {charge/0.6}
 vstep STEP 0 pulse(0 0.6 20n 0.1n 0.1n 200n 1)
 
 .control

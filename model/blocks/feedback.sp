@@ -2,10 +2,11 @@
 
 vdd VDD 0 {vdd}
 vrf VRF 0 {vrf}
+vgain GAIN_LO 0 {vdd*gain_lo}
 vin IN 0 dc {vcm} ac 1
 vout OUT HELD dc 0
 vheld HELD 0 dc {vcm}
-xdut VDD 0 IN OUT VRF 0 aegcsa_feedback
+xdut VDD 0 IN OUT VRF GAIN_LO aegcsa_feedback
 
 .control
 set wr_singlescale

@@ -20,6 +20,7 @@ the model includes, and `make model-defaults` reruns that fit and rebuilds the m
 | far | buffer output to the far electrode, quiescent at vcm |
 | buf_en | above half of vdd the buffer follows in, below it holds far at vcm |
 | inj0 to inj3 | a rising inj_i puts 2^i x cunit x V(inj_i) of the detector's sign into in, and draws no current |
+| gain_lo | above half of vdd selects the quarter gain (0.24 to 2.4 pC), below it the specification's range |
 
 The channel's IREF has no pin here, because the bias block is folded into vcm and idd.
 
@@ -33,54 +34,78 @@ The feedback carries cf d(V(out) - V(in))/dt. Rf carries ilim_fall tanh(v / (ili
 IN by v, and (vrise / rf)(exp(v / vrise) - 1) while OUT is above it, so the return after a pulse is limited to
 ilim_fall and both sides have a slope of 1/rf at zero.
 
+In the quarter gain range cf, rf, ilim_fall, cin and slew_fall take the values cf_lo, rf_lo, ilim_fall_lo,
+cin_lo and slew_fall_lo. The model moves between the two sets with a weight that goes from 0 to 1 as gain_lo
+passes half of vdd, the same smooth switch as buf_en's. The knee vrise is one value for both ranges, because
+the feedback's second branch holds devices equal to Rf, and the quarter range's fit returns the same knee
+within 0.01 % at every corner.
+
 The buffer's input is vcm + k (V(in) - vcm), with k going from 0 to 1 as buf_en passes half of vdd. It drives
 ibuf tanh(gmb (input - V(far)) / ibuf) into FAR, which also has gob to vcm and cfar to vss. ca joins IN and FAR
 (the feed-forward capacitor and the input pair's gate), and cin joins IN to vss.
 
 ## Parameters
 
-Values are the defaults, from the model bench at tt with every block extracted
-(capacitance only).
+Values are the defaults, from the model bench at tt with the amplifier and the feedback block as schematics
+and the other blocks extracted (capacitance only). The quarter range's values come from the same block decks
+run a second time with GAIN_LO high.
 
 | Parameter | tt | Block run that sets it |
 |---|---|---|
 | vcm | 0.959 V | bias: operating point, mirror outputs into diodes as in the channel |
-| a0, f1 | 463, 237 kHz | amp: open-loop ac with 2 pF and the feedback block on OUT, least squares on the complex logarithm down to a gain of 0.3 |
-| fz, f2, f3 | 79.7, 230, 230 MHz | amp: the same fit |
-| slew_fall, slew_rise | 78.7, 102.7 V/us | amp: 0.6 V through 1 pF into IN with cf, rf and 2 pF; scaled until the model's own run of that bench falls at the amplifier's 20-80 % rate (64.7 V/us) |
+| a0, f1 | 463, 248 kHz | amp: open-loop ac with 2 pF and the feedback block on OUT, least squares on the complex logarithm down to a gain of 0.3 |
+| fz, f2, f3 | 78.6, 232, 232 MHz | amp: the same fit |
+| slew_fall, slew_rise | 108.0, 116.3 V/us | amp: 0.6 pC through 1 pF from a 0.6 V step into IN with the feedback block and 2 pF; scaled until the model's own run of that bench falls at the amplifier's 20-80 % rate (76.4 V/us) |
+| slew_fall_lo | 75.9 V/us | amp with GAIN_LO high: 2.4 pC through 4 pF from a 0.6 V step, feedback block in the quarter range; scaled the same way to the amplifier's rate (63.2 V/us) |
 | out_low, out_high | 0.00, 1.73 V | amp: dc sweep in open loop |
 | soft | 20 mV | chosen, not fitted |
-| cf | 0.919 pF | feedback: ac at 10 MHz, OUT held |
-| rf | 7.38 MOhm | feedback: ac at 10 Hz |
-| ilim_fall | 5.87 nA | feedback: dc sweep of OUT from 0.75 V below IN to 0.35 V above, tanh fit below |
+| cf, cf_lo | 0.880, 3.518 pF | feedback: ac at 10 MHz, OUT held, GAIN_LO low and high |
+| rf, rf_lo | 7.38, 1.84 MOhm | feedback: ac at 10 Hz |
+| ilim_fall, ilim_fall_lo | 5.88, 23.5 nA | feedback: dc sweep of OUT from 0.75 V below IN to 0.35 V above, tanh fit below |
 | vrise | 56 mV | feedback: the same sweep, exponential fit above |
-| cin | 0.413 pF | amp input with OUT held, buffer input with FAR following IN, injection array with INJ low, feedback's stray at IN |
+| cin, cin_lo | 0.488, 0.956 pF | amp input with OUT held, buffer input with FAR following IN, injection array with INJ low, feedback's stray at IN with GAIN_LO low and high |
 | gmb, ibuf | 2.79 mS, 0.658 mA | buffer: dc sweep of IN by 0.3 V either way, FAR held at vcm |
 | gob, cfar | 117 uS, 23 fF | buffer: ac at 1 MHz into FAR, both inputs held |
 | ca | 0.257 pF | buffer: capacitance at IN with FAR held, less that with FAR following IN |
 | cunit | 21.8 fF | inject: charge of code 15 into IN held at vcm, over 15 x VDD |
 | idd | 1.29 mA | supply currents of the bias, amp and buffer runs |
 
+The feedback's stray capacitance at IN grows from 79 fF to 548 fF at tt when the switch closes, because the
+switch's channels and the second branch's plates then hang on IN, so cin_lo is nearly twice cin.
+
 ## Model bench
 
 `model` in signoff/aegcsa.toml runs python3 model/fit.py once a corner. It writes the decks of model/blocks
 and the two pulse decks into the run folder with signoff's header and netlists, fits the parameters, and runs
 the transistor channel and the model on the pulse bench's own case (0.6 pC as 300 uA for 2 ns, 10 pF detector,
-100 pF coupling, 10 MOhm bias, 2 pF load, buffer enabled). It prints rise_error_pct (model rise over transistor
-rise, less one), the model's rise_ns and gain_mv_fc, the transistor figures, the slew rates and every fitted
+100 pF coupling, 10 MOhm bias, 2 pF load, buffer enabled, GAIN_LO low). It prints rise_error_pct (model rise
+over transistor rise, less one), the model's rise_ns and gain_mv_fc, and the transistor figures. The same
+comparison is made in the quarter range, 2.4 pC as 1.2 mA for 2 ns with GAIN_LO high and everything else
+equal, and printed as rise_error_lo_pct, rise_lo_ns and gain_lo_mv_fc beside transistor_rise_lo_ns and
+transistor_gain_lo_mv_fc. The runs with GAIN_LO high are kept in the folder gain_lo of the run. The bench
+also prints the slew rates of both ranges, the quarter range's vrise as vrise_lo_mv, and every fitted
 parameter. Any failed simulation or fit ends it with a non-zero exit. The row model holds the rise error to
 the specification's 15 %, and the project's row model_rise holds the model's own rise to 25 ns, so a slip in a
 block that moves the fitted parameters also fails a model figure.
 
-Results of the model bench in the CI run (`make test`), every block extracted:
+Results of the model bench, `signoff sim` of the bench `model` at each corner, with the amplifier and the
+feedback block as schematics and the bias, buffer and injection blocks extracted:
 
 | Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
 |---|---|---|---|---|---|
-| tt | 11.28 ns | 11.54 ns | +2.3 % | 0.988 mV/fC | 0.985 mV/fC |
-| ss_cold | 10.60 ns | 10.60 ns | -0.05 % | 0.881 mV/fC | 0.881 mV/fC |
-| ss_hot | 13.55 ns | 13.64 ns | +0.6 % | 0.881 mV/fC | 0.879 mV/fC |
-| ff_cold | 9.28 ns | 9.65 ns | +4.0 % | 1.115 mV/fC | 1.113 mV/fC |
+| tt | 11.23 ns | 11.45 ns | +2.0 % | 1.031 mV/fC | 1.029 mV/fC |
+| ss_cold | 10.63 ns | 10.56 ns | -0.7 % | 0.916 mV/fC | 0.915 mV/fC |
+| ss_hot | 13.65 ns | 13.63 ns | -0.1 % | 0.916 mV/fC | 0.914 mV/fC |
+| ff_cold | 8.93 ns | 9.37 ns | +4.9 % | 1.169 mV/fC | 1.167 mV/fC |
 
+The same runs in the quarter range, 2.4 pC:
+
+| Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
+|---|---|---|---|---|---|
+| tt | 9.92 ns | 10.16 ns | +2.5 % | 0.2589 mV/fC | 0.2575 mV/fC |
+| ss_cold | 9.02 ns | 9.33 ns | +3.5 % | 0.2297 mV/fC | 0.2291 mV/fC |
+| ss_hot | 11.54 ns | 11.87 ns | +2.8 % | 0.2298 mV/fC | 0.2292 mV/fC |
+| ff_cold | 8.49 ns | 8.80 ns | +3.7 % | 0.2935 mV/fC | 0.2921 mV/fC |
 
 ## Records
 
@@ -94,6 +119,10 @@ through model/records.toml:
   than the transistors at those points, 7.85 against 7.48 ns at 1 pF and 22.8 against 22.2 ns at 30 pF with
   the bootstrap on.
 
+Both records were written with the earlier defaults, fitted on the extracted amplifier and feedback block
+before the quarter range was added, and have not been rerun with the defaults above. Both run with GAIN_LO
+low.
+
 ## What the model leaves out
 
 - It makes no noise, so ENC comes from the transistors alone.
@@ -103,5 +132,8 @@ through model/records.toml:
 - IN, OUT and FAR sit exactly at vcm, with no offset of the amplifier or the buffer.
 - The buffer's mirror pole is left out. Its transconductance lags by 1.2 degrees at 32 MHz at ss_cold
   (buffer alone, ac run outside the bench).
-- The rising slew takes the falling fit's scale, and the model's rising rate is 0.88 of the amplifier's at
-  tt (74 against 85 V/us), which bears on OUT's return after a falling INJ edge.
+- The rising slew takes the falling fit's scale, and the model's rising rate is 0.96 of the amplifier's at
+  tt (78.7 against 82.2 V/us), which bears on OUT's return after a falling INJ edge.
+- In the quarter range the amplifier keeps the low range's gain, poles and rising slew, although the second
+  sink leg and 4 Cf on OUT move its output stage. idd stays the low range's, while the amplifier alone draws
+  0.67 mA with GAIN_LO low and 1.18 mA with it high (schematic, tt, operating point outside the bench).
