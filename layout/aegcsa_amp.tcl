@@ -76,6 +76,7 @@ proc gate {x0 fingers k} {
 set pair_cell [device sky130_fd_pr__nfet_01v8_lvt w 10 l 0.5 nf 1 guard 0 topc 1 botc 1]
 set tail_cell [device sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 4 guard 0 topc 1 botc 0]
 set sink_cell [device sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 12 guard 0 topc 1 botc 0]
+set switch_cell [device sky130_fd_pr__nfet_01v8_lvt w 10 l 0.15 nf 2 guard 0 topc 1 botc 0]
 set diode_cell [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set mirror_cell [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 1 guard 0 topc 0 botc 1]
 set driver_cell [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 6 guard 0 topc 0 botc 1]
@@ -93,7 +94,7 @@ foreach x $unit name {DUMMY1 M1A M2A M2B M1B DUMMY2} {
 }
 
 # substrate rail along the bottom, which closes the guard ring of the pair
-tap psd psc 0.4 0.35 26.3 0.95
+tap psd psc 0.4 0.35 38.0 0.95
 tap psd psc 0.4 0.35 1.0 12.85
 tap psd psc 9.94 0.35 10.54 12.85
 tap psd psc 0.4 12.25 10.54 12.85
@@ -136,13 +137,16 @@ foreach i {2 3} side {1 -1} {
     via1 [expr {[lindex $unit $i] - $side * 0.395}] $tail_y
 }
 
-# tail, bias diode and output sink, sources down to the rail
+# tail, bias diode and both output sinks, sources down to the rail
 set tail_x 12.7
 set diode_x 15.3
 set sink_x 21.1
+set second_sink_x 31.2
+set out_x 38.4
 place $tail_cell M5 $tail_x $yn
 place $diode_cell MB $diode_x [expr {$yn + 4.0}]
 place $sink_cell M7 $sink_x $yn
+place $sink_cell M8 $second_sink_x $yn
 set bottom [expr {$yn - 5.155}]
 foreach k {0 2 4} {
     set x [stripe $tail_x 4 $k]
@@ -152,19 +156,42 @@ foreach k {1 3} {
     via1 [stripe $tail_x 4 $k] $tail_y
 }
 foreach k {0 2 4 6 8 10 12} {
-    set x [stripe $sink_x 12 $k]
-    paint_um m1 [expr {$x - 0.115}] 0.8 [expr {$x + 0.115}] [expr {$bottom + 0.06}]
+    foreach x [list [stripe $sink_x 12 $k] [stripe $second_sink_x 12 $k]] {
+        paint_um m1 [expr {$x - 0.115}] 0.8 [expr {$x + 0.115}] [expr {$bottom + 0.06}]
+    }
 }
-paint_um m2 [expr {[stripe $sink_x 12 1] - 0.16}] [expr {$yn - 0.15}] 27.8 [expr {$yn + 0.15}]
+paint_um m2 [expr {[stripe $sink_x 12 1] - 0.16}] [expr {$yn - 0.15}] [expr {$out_x + 0.3}] [expr {$yn + 0.15}]
 foreach k {1 3 5 7 9 11} {
     via1 [stripe $sink_x 12 $k] $yn
 }
 paint_um m1 [expr {$diode_x - 0.51}] 0.8 [expr {$diode_x - 0.28}] [expr {$yn + 2.905}]
 
+# gain_lo switch with its middle stripe on out, so out sees the smaller drain;
+# its outer stripes and the second sink's drains form d8
+set switch_x 37.1
+set d8_y [expr {$yn - 2.0}]
+place $switch_cell M9 $switch_x $yn
+paint_um m2 [expr {[stripe $second_sink_x 12 1] - 0.16}] [expr {$d8_y - 0.15}] [expr {$switch_x + 0.64}] [expr {$d8_y + 0.15}]
+foreach k {1 3 5 7 9 11} {
+    via1 [stripe $second_sink_x 12 $k] $d8_y
+}
+via1 [expr {$switch_x - 0.48}] $d8_y
+via1 [expr {$switch_x + 0.48}] $d8_y
+via1 $switch_x $yn
+
+# at l 0.15 the generator contacts the two switch gates at opposite ends, so
+# poly joins them across the top, and the lone contact at the bottom gets
+# enough metal1 for met1.6
+paint_um poly [expr {$switch_x - 0.315}] [expr {$yn + 5.11}] [expr {$switch_x + 0.405}] [expr {$yn + 5.44}]
+paint_um m1 [expr {$switch_x - 0.385}] [expr {$yn - 5.6}] [expr {$switch_x - 0.095}] [expr {$yn - 5.16}]
+
+# gain_lo strap up from the top contact
+paint_um m1 [expr {$switch_x + 0.095}] [expr {$yn + 5.16}] [expr {$switch_x + 0.385}] [expr {$yn + 5.9}]
+
 # ib, every nmos gate and the diode drain
 set ib_bottom [expr {$yn + 5.005}]
 set ib_top [expr {$yn + 5.235}]
-paint_um m1 [expr {[gate $tail_x 4 0] - 0.23}] $ib_bottom [expr {[gate $sink_x 12 11] + 0.23}] $ib_top
+paint_um m1 [expr {[gate $tail_x 4 0] - 0.23}] $ib_bottom [expr {[gate $second_sink_x 12 11] + 0.23}] $ib_top
 paint_um m1 [expr {$diode_x + 0.28}] [expr {$yn + 4.785}] [expr {$diode_x + 0.51}] $ib_top
 
 # pmos mirror as dummy M3 M4 dummy, and the second stage
@@ -220,16 +247,16 @@ via1 17.9 [expr {$yp - 5.14}]
 
 # out, both output devices onto the bottom plate
 set out_y [expr {$yp + 2.0}]
-paint_um m2 [expr {[stripe $driver_x 6 1] - 0.16}] [expr {$out_y - 0.15}] 27.8 [expr {$out_y + 0.15}]
+paint_um m2 [expr {[stripe $driver_x 6 1] - 0.16}] [expr {$out_y - 0.15}] [expr {$out_x + 0.3}] [expr {$out_y + 0.15}]
 foreach k {1 3 5} {
     via1 [stripe $driver_x 6 $k] $out_y
 }
-via2 27.5 $yn
-via2 27.5 $out_y
-paint_um m3 27.2 [expr {$yn - 0.3}] 29.2 [expr {$out_y + 0.3}]
+via2 $out_x $yn
+via2 $out_x $out_y
+paint_um m3 [expr {$out_x - 0.3}] [expr {$yn - 0.3}] [expr {$out_x + 1.7}] [expr {$out_y + 0.3}]
 
 # the capm edge stays 1.6 um clear of the out vias (capm.8)
-set miller_x [expr {30.0 + $miller_cap_side / 2.0}]
+set miller_x [expr {$out_x + 2.5 + $miller_cap_side / 2.0}]
 set miller_y [expr {$miller_cap_side / 2.0 + 0.2}]
 place $miller_cell CC $miller_x $miller_y
 
@@ -240,15 +267,16 @@ paint_um m2 [expr {$zero_x - 0.16}] [expr {$z_y - 0.15}] 26.0 [expr {$z_y + 0.15
 via2 25.85 $z_y
 paint_um m3 25.6 [expr {$z_y - 0.4}] 26.5 [expr {$z_y + 0.4}]
 via3 26.2 $z_y
-paint_um m4 26.0 [expr {$z_y - 0.4}] 29.7 [expr {$z_y + 0.4}]
+paint_um m4 26.0 [expr {$z_y - 0.4}] [expr {$out_x + 2.2}] [expr {$z_y + 0.4}]
 
 # ports
-pin VSS m1 2.0 0.45 3.0 0.85
 pin VDD m1 10.0 25.28 11.0 25.68
+pin VSS m1 2.0 0.45 3.0 0.85
 pin IB m1 19.0 $ib_bottom 19.5 $ib_top
-pin INN m2 0 [expr {$inn_y - 0.15}] 0.3 [expr {$inn_y + 0.15}]
 pin INP m2 0 [expr {$inp_y - 0.15}] 0.3 [expr {$inp_y + 0.15}]
-pin OUT m2 26.5 [expr {$yn - 0.15}] 27.0 [expr {$yn + 0.15}]
+pin INN m2 0 [expr {$inn_y - 0.15}] 0.3 [expr {$inn_y + 0.15}]
+pin OUT m2 [expr {$out_x - 0.7}] [expr {$yn - 0.15}] [expr {$out_x - 0.2}] [expr {$yn + 0.15}]
+pin GAIN_LO m1 [expr {$switch_x + 0.095}] [expr {$yn + 5.5}] [expr {$switch_x + 0.385}] [expr {$yn + 5.9}]
 
 # full drc, then write
 select top cell
