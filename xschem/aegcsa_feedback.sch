@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {0.878 pf, which extracts as 0.917 pf at tt with the 39 ff that magic adds between the plates} 315 -55 0 0 0.2 0.2 {}
-T {only 100/110 of the charge reaches cf, so 0.917 pf centres the gain} 315 -35 0 0 0.2 0.2 {}
+T {0.866 pf, which extracts as 0.916 pf at tt with the 40 ff that magic adds between the plates
+and the 14 ff that the switch stripes put between x2 and in} 315 -55 0 0 0.2 0.2 {}
+T {only 100/110 of the charge reaches cf, so 0.916 pf centres the gain} 315 -15 0 0 0.2 0.2 {}
 T {rf, weak inversion near 10 mohm at vrf} 670 -70 0 0 0.2 0.2 {}
 T {cf2, three plates equal to cf, so the two gains are a ratio of matched plates} 1015 -55 0 0 0.2 0.2 {}
 T {rf2, three devices equal to rf on the same gate, holds x2 at the dc level of out when s is off} 1015 -250 0 0 0.2 0.2 {}
@@ -22,7 +23,7 @@ N 300 0 640 0 {lab=OUT}
 N 640 0 780 0 {lab=OUT}
 N 600 -100 560 -100 {lab=VRF}
 N 640 -100 680 -100 {lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CF model=cap_mim_m3_1 W=20.81 L=20.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CF model=cap_mim_m3_1 W=20.62 L=20.62 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -100 0 0 {name=MRF
 L=2
 W=2
@@ -35,13 +36,13 @@ C {devices/iopin.sym} 100 -200 0 1 {name=p1 lab=IN}
 C {devices/iopin.sym} 780 0 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} 560 -100 0 0 {name=p3 lab=VRF}
 C {devices/iopin.sym} 680 -100 0 0 {name=p4 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CF2A model=cap_mim_m3_1 W=20.81 L=20.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CF2A model=cap_mim_m3_1 W=20.62 L=20.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -130 0 1 {name=l1 lab=X2}
 C {devices/lab_pin.sym} 1000 -70 0 1 {name=l2 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -100 0 0 {name=CF2B model=cap_mim_m3_1 W=20.81 L=20.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -100 0 0 {name=CF2B model=cap_mim_m3_1 W=20.62 L=20.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -130 0 1 {name=l3 lab=X2}
 C {devices/lab_pin.sym} 1160 -70 0 1 {name=l4 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -100 0 0 {name=CF2C model=cap_mim_m3_1 W=20.81 L=20.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -100 0 0 {name=CF2C model=cap_mim_m3_1 W=20.62 L=20.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l5 lab=X2}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l6 lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MRF2A
