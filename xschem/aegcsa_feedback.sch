@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {0.866 pf, which extracts as 0.916 pf at tt with the 40 ff that magic adds between the plates
+T {0.864 pf, which extracts as 0.916 pf at tt with the 40 ff that magic adds between the plates
 and the 14 ff that the switch stripes put between x2 and in} 315 -55 0 0 0.2 0.2 {}
 T {only 100/110 of the charge reaches cf, so 0.916 pf centres the gain} 315 -15 0 0 0.2 0.2 {}
 T {rf, weak inversion near 10 mohm at vrf} 670 -70 0 0 0.2 0.2 {}
