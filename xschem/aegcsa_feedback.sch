@@ -8,7 +8,9 @@ T {0.864 pf, which extracts as 0.916 pf at tt with the 40 ff that magic adds bet
 and the 14 ff that the switch stripes put between x2 and in} 315 -55 0 0 0.2 0.2 {}
 T {only 100/110 of the charge reaches cf, so 0.916 pf centres the gain} 315 -15 0 0 0.2 0.2 {}
 T {rf, weak inversion near 10 mohm at vrf} 670 -70 0 0 0.2 0.2 {}
-T {cf2, three plates equal to cf, so the two gains are a ratio of matched plates} 1015 -55 0 0 0.2 0.2 {}
+T {cf2, three plates equal to cf, so the two gains are a ratio of matched plates;
+the layout adds a 52 ff metal comb from x2 to out against the 14 ff that s extracts from x2 to in,
+which counts in the default range only} 1015 -55 0 0 0.2 0.2 {}
 T {rf2, three devices equal to rf on the same gate, holds x2 at the dc level of out when s is off} 1015 -250 0 0 0.2 0.2 {}
 T {s, lvt transmission gate near 100 ohm at ss_cold, which puts the zero with cf2 near 600 mhz;
 standard devices are 10 to 100 times more resistive there, and wider ones load in with more junction} 1015 -560 0 0 0.2 0.2 {}
