@@ -258,3 +258,46 @@ built, so nothing in the project carries it; their rows say which runs would sho
        resistor makes the thermal noise of its value, so ``enc_e`` already includes it. The poly resistors add
        3 to 7 electrons to the ENC (note poly-resistor-noise).
      - ``make noise-poly`` and its record doc/records/noise_poly.csv; noise ``enc_e`` in CI
+
+Review of the gain-range plan
+-----------------------------
+
+The plan for a second gain range, beyond the specification, was read with the specification and the landed
+channel by a reviewer who had no part in it and who built the new branch as a schematic beside the extracted
+blocks in a copy (cases 29 and 30).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - In the quarter range, at ff_cold with the bootstrap on, 2.4 pC in 2 ns drove IN about 0.3 V up and
+       turned the output stage's PMOS off. OUT then fell on the fixed 0.4 mA sink alone and ran 5.8 % past
+       its settled level, so the peak read 0.2902 mV/fC against 0.2875. The small-signal margins stayed near
+       100 degrees, so no margin row saw it.
+     - serious
+     - The amplifier has a second sink leg equal to M7, switched in by GAIN_LO through an lvt device on its
+       drain side, so that with GAIN_LO low OUT sees only the switch's small drain. Cf2 was not enlarged,
+       which would have spent the ratio row. The overshoot at 2.4 pC is 0.89 % at ff_cold and the peak reads
+       0.2801 mV/fC (range bench, every block extracted); the second leg costs 0.91 mW in the quarter range.
+     - range ``overshoot_lo_pct`` at 0.24 and 2.4 pC (row overshoot_lo) and ``gain_lo_mv_fc`` (row gain_lo),
+       every corner
+   * - 30
+     - S must be lvt: at ss_cold 10 um devices read 1.84 kOhm (nfet) and 2.51 kOhm (pfet) against 17.5 and
+       262 kOhm for standard devices, so about 100 um of each is needed for 100 Ohm. Drawn, every capacitance
+       from X2 to IN adds to Cf in the default range, because X2 follows OUT through Cf2 there: each 9 fF
+       costs about 1 % of gain.
+     - moderate
+     - S is an lvt transmission gate of 100 um a device. Its source and drain stripes face each other over
+       the full width, and the drawn switch extracts 14.2 fF from X2 to IN even with metal1 kept off its
+       stripes (31.5 fF with it), far above the few fF planned. All four plates are 20.62 um so the default
+       range keeps its Cf, and a 52 fF metal comb from X2 to OUT, which counts only with S on, brings the
+       extracted ratio of the two capacitances back to 3.997 to 4.001 (notes feedback-switch-coupling and
+       feedback-four-plate-size).
+     - the feedback configuration's rows cf_ratio (S off) and range_cap_ratio, extracted; range
+       ``range_ratio``; pulse ``gain_mv_fc`` at ss_cold
