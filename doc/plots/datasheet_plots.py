@@ -122,7 +122,7 @@ def detector(records, path):
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     finish(figure, path, f"make model-cdet, then make datasheet-plots",
-           "model with its tt fit; points: amp, buffer and feedback extracted, tt")
+           "model with its tt fit; points: every block extracted, tt")
 
 
 def far_stray(folder, path):

@@ -5,12 +5,14 @@ hard IP on the SKY130 1.8 V devices for a supply of 1.71 to 1.89 V and -40 to 85
 amplifier input onto the detector's far electrode, so the 10 pF detector seen by the amplifier shrinks by one minus
 the buffer gain. This bootstrapping follows *Integrated Circuit Design for Radiation Sensing and Hardening*
 (I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11.3 ns at 10 pF where the plain amplifier takes 43 ns
-(pulse bench at tt, every block extracted). A 4-bit injection array and a SystemVerilog sequencer give the production tester
-a charge-injection test mode.
+(pulse bench at tt, every block extracted). A static pin GAIN_LO selects a second range of a quarter of the gain
+for charges of 0.24 to 2.4 pC, beyond the specification. A 4-bit injection array and a SystemVerilog sequencer give
+the production tester a charge-injection test mode.
 
 ```
                                   aegcsa_channel
-                           +-- aegcsa_feedback: Cf 0.917 pF || Rf 10 MOhm --+
+                           +-- aegcsa_feedback: Cf 0.916 pF || Rf 10 MOhm --+
+                           |   with GAIN_LO high, S adds 3 Cf || Rf / 3      |
    detector (bench)        |                                                  |
   F --+-- 10 pF --+        |                                                  |
       +-- I(t) -->+-- IN --+--> [-] aegcsa_amp -------------------------------+-- OUT --- 2 pF
@@ -25,34 +27,37 @@ a charge-injection test mode.
 ```
 
 Charge pushed into IN steps OUT down by about 1 mV/fC. Only 100/110 of the detector charge reaches Cf, because the
-rest stays on the detector in series with its coupling capacitor, so Cf is 0.917 pF instead of 1 pF. Cf is one MIM
-plate of 20.81 um square, 0.878 pF at tt, and extraction adds 39 fF between its own terminals, so the drawn
-feedback block extracts at 0.917 pF.
+rest stays on the detector in series with its coupling capacitor, so Cf is 0.916 pF instead of 1 pF. Cf is one MIM
+plate of 20.62 um square, 0.864 pF at tt. Extraction adds about 40 fF between its own terminals and 14 fF through
+the range switch S, so the drawn feedback block extracts at 0.916 pF with GAIN_LO low. With GAIN_LO high, S joins
+three more plates equal to Cf and three more devices equal to Rf, so the gain is a quarter while Rf Cf stays the
+same, and the ratio of the two gains is a ratio of matched plates.
 
 ## Results
 
 The datasheet, doc/datasheet.md, gives the ports, operating conditions, test-mode timing, rate limit and curves.
 
-Every figure below is from `signoff run signoff/aegcsa.toml` as CI runs it (`make test`), with all five blocks drawn
-and extracted (capacitance only) and the hand-written top joining them, so the top-level wiring is not extracted. The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
+Every figure below is from `signoff run signoff/aegcsa.toml` in the full sign-off run (`make signoff`, which `make
+test` runs in CI), with all five blocks drawn and extracted (capacitance only) and the hand-written top joining
+them, so the top-level wiring is not extracted. The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
 ss_cold, ss_hot and ff_cold, with 20 mismatch samples of the pulse bench and 10 of the test-mode bench at tt.
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.987 to 0.988 | 0.880 (ss_cold), 1.116 (ff_cold) |
-| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.986 to 0.989 | |
-| Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.3 ns | 13.6 ns (ss_hot) |
-| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.289 (ss_cold) |
-| ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2803 e | 3169 e (ss_hot) |
-| Phase margin, csa loop, bootstrap on | 50 deg or more | 110 deg | 104 deg (ss_cold) |
-| Phase margin, csa loop, bootstrap off | 50 deg or more | 101 deg | 99 deg (ff_cold) |
-| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 92 deg (ff_cold) |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.35 % | 0.72 % (ff_cold) |
-| Test-mode peak error with mismatch | within 5 % | 0.50 % | |
+| Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.988 to 0.989 | 0.883 (ss_cold), 1.114 (ff_cold) |
+| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.988 to 0.990 | |
+| Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.4 ns | 13.9 ns (ss_hot) |
+| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.291 (ss_cold) |
+| ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2654 e | 2961 e (ss_hot) |
+| Phase margin, csa loop, bootstrap on | 50 deg or more | 109 deg | 104 deg (ss_cold) |
+| Phase margin, csa loop, bootstrap off | 50 deg or more | 101 deg | 100 deg (ff_cold) |
+| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 93 deg (ff_cold) |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.29 % | 0.61 % (ff_cold) |
+| Test-mode peak error with mismatch | within 5 % | 0.57 % | |
 | DONE after rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us |
 | Supply power, idle | 6 mW or less | 2.30 mW | |
-| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.0 ms | 3.9 ms (ss_hot) |
-| Model rise error against the transistors | within 15 % | +2.3 % | +4.0 % (ff_cold) |
+| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.1 ms | 4.0 ms (ss_hot) |
+| Model rise error against the transistors | within 15 % | +1.7 % | +4.2 % (ff_cold) |
 | Sequencer bench, failed checks of 144 | 0 | 0 | |
 | Sequencer reset test in Icarus, unknown outputs | 0 | 0 | |
 | Sequencer flow, worst setup and hold slack | 0 ns or more | 797.8 ns, 0.21 ns | |
@@ -62,15 +67,23 @@ The project adds rows of its own, from the design review, at every corner unless
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Overshoot of the enabled loop at 0.06 pC | 2 % or less | 0.23 % | 0.36 % (ff_cold) |
-| One minus the buffer gain at the csa crossover | 5 % or less | 2.94 % | 3.42 % (ss_hot) |
+| Overshoot of the enabled loop at 0.06 pC | 2 % or less | 0.21 % | 0.34 % (ff_cold) |
+| One minus the buffer gain at the csa crossover | 5 % or less | 2.95 % | 3.42 % (ss_hot) |
 | FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 38 mV (ss_hot) |
-| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.2 us | 18.9 us (ss_hot) |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 18.7 us (ss_hot) |
 | Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.589 pC | |
-| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 128 us (ss_hot) |
-| Rise time of the Verilog-A model fitted at the corner | 25 ns or less | 11.5 ns | 13.6 ns (ss_hot) |
+| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) |
+| Rise time of the Verilog-A model fitted at the corner | 25 ns or less | 11.6 ns | 13.8 ns (ss_hot) |
 | Second 0.6 pC pulse 50 us after the first, gain over the first's | 0.98 to 1.02 | 0.996 | 0.993 (ss_hot) |
-| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.1 mV | 8.6 mV (ff_cold) |
+| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.6 mV | 9.2 mV (ff_cold) |
+| Quarter range: gain, 0.24 to 2.4 pC | 0.2125 to 0.2875 mV/fC | 0.2483 to 0.2487 | 0.2215 (ss_cold), 0.2801 (ff_cold) |
+| Quarter range: gain with GAIN_LO low over high, 0.6 pC | 3.92 to 4.08 | 3.982 | 3.977 (ff_cold), 3.989 (ss_cold) |
+| Quarter range: rise time 10-90 %, 2.4 pC | 25 ns or less | 10.2 ns | 11.8 ns (ss_hot) |
+| Quarter range: phase margin, csa loop, bootstrap on | 50 deg or more | 107 deg | 72 deg (ss_cold) |
+| Quarter range: phase margin, csa loop, bootstrap off | 50 deg or more | 115 deg | 113 deg (ff_cold) |
+| Quarter range: overshoot at 0.24 and at 2.4 pC | 2 % or less | 0.72 % | 0.89 % (ff_cold) |
+| Quarter range: OUT within 10 mV of IN after each change of GAIN_LO | 100 us or less | 0.04 us | 7.0 us (ss_cold) |
+| Quarter range: model rise error against the transistors, 2.4 pC | within 15 % | +1.5 % | +2.8 % (ff_cold) |
 
 The model rows compare the Verilog-A channel, refitted at each corner from runs of each block alone, with the
 transistors on the pulse bench (model/README.md). The sequencer's bench drives the model through d_cosim and
@@ -89,10 +102,10 @@ OUT's lower rail, while 50 us after it the gain holds (row above).
 
 | Corner | Return after 0.06 pC | Return after 0.6 pC | Largest mean current | Rate at 0.6 pC | Second pulse at 30 us | at 50 us |
 |---|---|---|---|---|---|---|
-| tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz | 0.951 | 0.996 |
-| ss_cold | 17.8 us | 114 us | 4.5 nA | 7.5 kHz | 0.983 | 0.998 |
-| ss_hot | 21.5 us | 128 us | 4.1 nA | 6.8 kHz | 0.966 | 0.993 |
-| ff_cold | 13.3 us | 84 us | 5.9 nA | 9.8 kHz | 0.921 | 0.998 |
+| tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz | 0.949 | 0.996 |
+| ss_cold | 17.8 us | 114 us | 4.5 nA | 7.5 kHz | 0.982 | 0.998 |
+| ss_hot | 21.5 us | 127 us | 4.1 nA | 6.9 kHz | 0.964 | 0.993 |
+| ff_cold | 13.3 us | 84 us | 5.9 nA | 9.8 kHz | 0.923 | 0.998 |
 
 ### Supply rejection
 
@@ -102,10 +115,26 @@ that into IN through the detector (doc/notes/supply-buffer-rejection.md).
 
 | Corner | OUT's move after the step | VDD to OUT, 10 kHz | 1 MHz | VDD to VCM, 10 kHz | 1 MHz |
 |---|---|---|---|---|---|
-| tt | -8.05 mV | -12.9 dB | -8.0 dB | -23.2 dB | -45.6 dB |
-| ss_cold | -7.38 mV | -13.1 dB | -8.7 dB | -23.7 dB | -46.7 dB |
-| ss_hot | -7.42 mV | -12.3 dB | -8.6 dB | -26.1 dB | -46.5 dB |
-| ff_cold | -8.57 mV | -13.1 dB | -7.4 dB | -20.0 dB | -44.5 dB |
+| tt | -8.58 mV | -12.4 dB | -7.3 dB | -23.2 dB | -45.6 dB |
+| ss_cold | -7.97 mV | -12.7 dB | -8.0 dB | -23.7 dB | -46.7 dB |
+| ss_hot | -8.04 mV | -11.8 dB | -7.9 dB | -26.1 dB | -46.5 dB |
+| ff_cold | -9.20 mV | -12.7 dB | -6.8 dB | -20.0 dB | -44.5 dB |
+
+### Quarter gain range
+
+GAIN_LO high closes the feedback's switch S, which puts three more plates equal to Cf and three more devices equal
+to Rf beside them, and enables a second output sink in the amplifier, so that full scale does not slew OUT out on
+one sink (design review, case 29). The range bench drives 0.24, 0.8 and 2.4 pC (2.4 pC as 1.2 mA for 2 ns) into
+the pulse bench's detector with the bootstrap on; the loop and noise benches repeat their runs with GAIN_LO high.
+The ENC in this range is an estimate and no row holds it. The second sink adds 0.50 mA, so the channel draws
+3.21 mW idle with GAIN_LO high (power bench, tt).
+
+| Corner | Gain | Ratio at 0.6 pC | Rise at 2.4 pC | Overshoot at 0.24, 2.4 pC | Margin on, off | Settle | ENC |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2483 to 0.2487 mV/fC | 3.982 | 10.2 ns | 0.54, 0.72 % | 107, 115 deg | 0.04 us | 4672 e |
+| ss_cold | 0.2215 to 0.2220 mV/fC | 3.989 | 9.3 ns | 0.26, 0.44 % | 72, 129 deg | 7.0 us | 4211 e |
+| ss_hot | 0.2217 to 0.2222 mV/fC | 3.986 | 11.8 ns | 0.42, 0.58 % | 108, 117 deg | 5.1 us | 5861 e |
+| ff_cold | 0.2797 to 0.2801 mV/fC | 3.977 | 8.8 ns | 0.67, 0.89 % | 105, 113 deg | 0.22 us | 3574 e |
 
 ### Drawn blocks
 
@@ -115,9 +144,10 @@ four corners. All five end SIGNOFF PASS in the CI run above.
 
 | Block | Area | Own row | tt | Worst (corner) |
 |---|---|---|---|---|
-| aegcsa_amp | 1465 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 180 MHz | 159 MHz (ss_hot) |
+| aegcsa_amp | 1748 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 188 MHz | 167 MHz (ss_hot) |
 | aegcsa_buffer | 1890 um2 | one minus the buffer gain at 10 MHz with the detector on FAR, 5 % or less | 4.19 % | 4.65 % (ss_hot) |
-| aegcsa_feedback | 679 um2 | extracted IN to OUT capacitance over a kit MIM of 21.25 um square, 0.99 to 1.01 | 1.0014 | 1.0073 (ff_cold) |
+| aegcsa_feedback | 2698 um2 | extracted IN to OUT capacitance with GAIN_LO low over a kit MIM of 21.25 um square, 0.99 to 1.01 | 0.9998 | 0.9930 (ss_hot), 1.0076 (ff_cold) |
+| | | the same with GAIN_LO high over that with it low, 3.96 to 4.04 | 4.0007 | 3.9969 (ss_cold) |
 | aegcsa_bias | 3772 um2 | VCM with the amp's and buffer's bias diodes as loads, 0.85 to 1.05 V | 0.959 V | 0.911 V (ss_cold), 1.007 V (ff_cold) |
 | aegcsa_inject | 2180 um2 | charge of bit 3 over eight times that of bit 0, 0.99 to 1.01 | 0.9980 | 0.9977 (ff_cold) |
 
@@ -126,7 +156,11 @@ each end and a guard ring. In the bias block the reference diode sits between th
 dummy at each end, and every replica and filter device is drawn on its own. The injection array is a 7 x 5 grid
 of 3.01 um MIM units: the 15 active units fill the inner 5 x 3 with each bit symmetric about bit 0 at the centre,
 and a ring of 20 dummies has both plates on VSS. Magic adds about 1.9 fF to each unit in the array, so a unit
-injects 21.8 fF x VDD (inject bench at tt). The drawn blocks add up to 9986 um2 against a budget of 0.03 mm2. Pictures of the
+injects 21.8 fF x VDD (inject bench at tt). The feedback's four plates form a 2 x 2 array with the same
+neighbours each, and the lvt switch S sits beside IN. S's stripes put 14 fF between X2 and IN, which adds to Cf
+in the default range only, so a 52 fF metal comb from X2 to OUT, drawn in the layout and not in the schematic,
+restores the ratio of the two ranges (doc/notes/feedback-switch-coupling.md). The drawn blocks add up to
+12288 um2 against a budget of 0.03 mm2. Pictures of the
 layouts are in doc/ (aegcsa_*_layout.png), made by `make layout-plots`.
 
 ### Crossings
@@ -138,7 +172,7 @@ had the bias and injection blocks as schematics and has not been repeated since 
 ### Planted faults
 
 Each configuration's faults check applies a planted patch from tests/faults/ to a copy, rebuilds it and reruns
-the row named. The four patches make five entries, and all five were caught in the CI run.
+the row named. The five patches make six entries, and all six were caught in the full sign-off run.
 
 | Fault | Patch | Row that fails |
 |---|---|---|
@@ -146,6 +180,7 @@ the row named. The four patches make five entries, and all five were caught in t
 | The Miller capacitor four times too large, schematic and layout script | miller_cc_x4.patch | rise, and the model's model_rise |
 | One finger of the amp's input pair with its drain on the wrong net | amp_input_finger.patch | lvs of aegcsa_amp |
 | The phase counter ending one cycle early | phase_counter_early.patch | logic_bench |
+| The range switch's gate drives swapped, so the ranges are inverted, schematic and layout script | feedback_switch_inverted.patch | gain_lo |
 
 ### Open items
 
@@ -162,7 +197,7 @@ These budgets bind no row of the specification. Each is stated as built, with th
   bench of the aegcsa_bias configuration, tt, extracted). The amplifier draws about
   0.66 mA and the buffer 0.54 mA, against 1.0 and 0.6 mA (operating point of the schematic channel at tt, run
   outside the benches), and the enabled buffer pair has a gm of 2.8 mS against 3 mS (buffer bench, tt,
-  extracted). The channel draws 2.30 mW (power bench, tt).
+  extracted). The channel draws 2.30 mW, and 3.21 mW with GAIN_LO high (power bench, tt).
 - The sequencer has 19 flip-flops, against about 40, as counted by the synthesis of the flow run.
 
 ## Ports
@@ -176,6 +211,7 @@ These budgets bind no row of the specification. Each is stated as built, with th
 | FAR | out | buffer output to the far electrode through 100 pF, quiescent at VCM in both modes |
 | BUF_EN | in | static logic, low disables the bootstrap and holds FAR at VCM |
 | INJ0 to INJ3 | in | logic from the sequencer, a rising bit injects 2^i x 21.8 fF x VDD into IN |
+| GAIN_LO | in | static logic, high selects the quarter gain (0.24 to 2.4 pC), low the specification's range |
 
 ## Use
 

@@ -2,20 +2,23 @@
 
 aegcsa is one channel of a charge-sensitive preamplifier (CSA) for a scintillator or silicon radiation detector,
 delivered as hard IP on the SKY130 1.8 V devices. Charge from the detector's near electrode is integrated on a
-0.917 pF feedback capacitor, so OUT steps down by about 1 mV/fC. A unity-gain buffer copies the CSA input onto
+0.916 pF feedback capacitor, so OUT steps down by about 1 mV/fC. A unity-gain buffer copies the CSA input onto
 the detector's far electrode through the coupling capacitor, and the 10 pF detector seen by the CSA shrinks by one
 minus the buffer gain. With a 10 pF detector the channel rises in 11.3 ns at the typical corner, against 43 ns
 with the bootstrap disabled. The bootstrapping follows *Integrated Circuit Design for Radiation Sensing and
 Hardening* (I. Kwon, 2015), chapter 3.
 
-A 4-bit array of injection units (21.8 fF each, extracted) and a small synchronous sequencer give the production tester a
-charge-injection test mode. The sequencer is delivered as SystemVerilog with a routed reference implementation.
+A static pin GAIN_LO selects a second range of a quarter of the gain, about 0.25 mV/fC from 0.24 to 2.4 pC with
+the same output swing, for a scintillator's larger charges. This mode lies beyond the specification, and the
+project's own rows hold it (see Quarter gain range). A 4-bit array of injection units (21.8 fF each, extracted)
+and a small synchronous sequencer give the production tester a charge-injection test mode. The sequencer is delivered as SystemVerilog with a routed reference implementation.
 
 ## Block diagram
 
 ```
                                   aegcsa_channel
-                           +-- aegcsa_feedback: Cf 0.917 pF || Rf PMOS ---------+
+                           +-- aegcsa_feedback: Cf 0.916 pF || Rf PMOS ---------+
+                           |   GAIN_LO high: S adds 3 Cf || Rf / 3               |
    detector (application)  |                                                     |
   F --+-- Cdet 10 pF --+   |                                                     |
       +-- I(t) ------->+-- IN --> [-] aegcsa_amp --------------------------------+-- OUT --- 2 pF
@@ -30,7 +33,7 @@ charge-injection test mode. The sequencer is delivered as SystemVerilog with a r
 ```
 
 Only Cc/(Cc + Cdet) = 100/110 of the detector's charge reaches Cf, because the rest stays on the detector in
-series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why Cf is 0.917 pF rather than 1 pF.
+series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why Cf is 0.916 pF rather than 1 pF.
 
 ## Ports
 
@@ -43,6 +46,7 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 | FAR | out | buffer output, drives the far electrode through the coupling capacitor, quiescent at VCM in both modes |
 | BUF_EN | in | static 1.8 V logic, high enables the bootstrap, low holds FAR at VCM |
 | INJ0 to INJ3 | in | 1.8 V logic from the sequencer, a rising INJi injects 2^i x 21.8 fF x VDD into IN |
+| GAIN_LO | in | static 1.8 V logic, high selects the quarter gain (0.24 to 2.4 pC), low the specification's range |
 
 | Sequencer port | Direction | Function |
 |---|---|---|
@@ -62,12 +66,13 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 | Detector | 10 pF, biased through 10 MOhm, far electrode coupled to FAR by 100 pF |
 | Load on OUT | 2 pF |
 | Stray capacitance at FAR | small against 1 pF (see Stray capacitance at FAR) |
-| Input charge | 0.06 to 0.6 pC, of the sign that steps OUT down |
+| Input charge | 0.06 to 0.6 pC (GAIN_LO low) or 0.24 to 2.4 pC (GAIN_LO high), of the sign that steps OUT down |
 | Mean detector current into IN | below 4.1 nA at every corner (see Rate limit) |
 
 ## Characteristics
 
-Every figure in this section comes from the CI run of `signoff run signoff/aegcsa.toml` (`make test`) unless stated.
+Every figure in this section comes from `signoff run signoff/aegcsa.toml` in the full sign-off run (`make signoff`,
+which `make test` runs in CI) unless stated.
 In that run every block is drawn and extracted (capacitance only), joined by the hand-written top, whose wiring
 is not extracted; the column Source marks such figures as extracted. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C, resistors and capacitors high), ss_hot (ss, 1.71 V, 85 C, high) and ff_cold (ff, 1.89 V, -40 C, low).
@@ -75,20 +80,20 @@ Mismatch runs use 20 fixed seeds of the pulse bench and 10 of the test-mode benc
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Charge gain, 0.06 to 0.6 pC, bootstrap on | 0.85 to 1.15 mV/fC | 0.987 to 0.988 mV/fC | 0.880 (ss_cold), 1.116 (ff_cold) | extracted |
-| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.986 to 0.989 mV/fC | | extracted |
-| Rise time 10-90 %, 0.6 pC as 300 uA for 2 ns | 25 ns or less | 11.28 ns | 13.55 ns (ss_hot) | extracted |
-| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.289 (ss_cold) | extracted |
-| ENC estimate, 10 kHz to 100 MHz, bootstrap on | 8000 e rms or less | 2803 e | 3169 e (ss_hot) | extracted |
-| Phase margin, CSA loop, bootstrap on | 50 deg or more | 110 deg | 104 deg (ss_cold) | extracted |
-| Phase margin, CSA loop, bootstrap off | 50 deg or more | 101 deg | 99 deg (ff_cold) | extracted |
-| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 92 deg (ff_cold) | extracted |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.35 % | 0.72 % (ff_cold) | extracted, with the RTL |
-| Test-mode peak error with mismatch | within 5 % | -0.05 to 0.50 % | | extracted, with the RTL |
+| Charge gain, 0.06 to 0.6 pC, bootstrap on | 0.85 to 1.15 mV/fC | 0.988 to 0.989 mV/fC | 0.883 (ss_cold), 1.114 (ff_cold) | extracted |
+| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.988 to 0.990 mV/fC | | extracted |
+| Rise time 10-90 %, 0.6 pC as 300 uA for 2 ns | 25 ns or less | 11.40 ns | 13.85 ns (ss_hot) | extracted |
+| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.291 (ss_cold) | extracted |
+| ENC estimate, 10 kHz to 100 MHz, bootstrap on | 8000 e rms or less | 2654 e | 2961 e (ss_hot) | extracted |
+| Phase margin, CSA loop, bootstrap on | 50 deg or more | 109 deg | 104 deg (ss_cold) | extracted |
+| Phase margin, CSA loop, bootstrap off | 50 deg or more | 101 deg | 100 deg (ff_cold) | extracted |
+| Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 93 deg (ff_cold) | extracted |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.29 % | 0.61 % (ff_cold) | extracted, with the RTL |
+| Test-mode peak error with mismatch | within 5 % | 0.01 to 0.57 % | | extracted, with the RTL |
 | DONE after the rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us | extracted, with the RTL |
 | Supply power, idle, bootstrap on | 6 mW or less | 2.30 mW | | extracted |
-| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.05 ms | 3.92 ms (ss_hot) | extracted |
-| Model rise error against the transistors | within 15 % | +2.3 % | +4.0 % (ff_cold) | model against extracted |
+| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.06 ms | 3.98 ms (ss_hot) | extracted |
+| Model rise error against the transistors | within 15 % | +1.7 % | +4.2 % (ff_cold) | model against extracted |
 | Sequencer bench, failed checks | 0 | 0 of 144 | | RTL with the model |
 | Sequencer reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
 | Sequencer setup slack, slow and fast, 5 % derate | 0 ns or more | 797.8 ns | | routed sequencer |
@@ -99,31 +104,71 @@ The two stretch rows are met at every corner in the same run.
 
 | Stretch row | Goal | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Rise time 10-90 % | 15 ns or less | 11.28 ns | 13.55 ns (ss_hot) | extracted |
-| ENC estimate | 5000 e rms or less | 2803 e | 3169 e (ss_hot) | extracted |
+| Rise time 10-90 % | 15 ns or less | 11.40 ns | 13.85 ns (ss_hot) | extracted |
+| ENC estimate | 5000 e rms or less | 2654 e | 2961 e (ss_hot) | extracted |
 
 The ENC is an estimate: the output noise of a .noise analysis from 10 kHz to 100 MHz, divided by the charge gain
 measured in the same deck, with no shaper. It includes the thermal noise of the kit's poly resistors (the
 amplifier's nulling resistor and the bias block's resistors), which the combined models used by the benches make
 noisy. `make noise-poly`, outside CI, reruns the noise bench with plain resistors of the same values in their
 place and with those resistors silent: the poly resistors add a few electrons to the ENC
-(doc/records/noise_poly.csv). The same run holds the design's own rows.
+(doc/records/noise_poly.csv, run before the gain range was added). The ENC at tt fell from 2803 to 2654 e when
+the amplifier gained its second sink leg: with GAIN_LO low the leg is off, but its devices lower the output noise
+density above a few MHz (46.1 against 41.6 nV/rtHz at 31.6 MHz, doc/plots/noise_spectrum.sp at tt on the
+extracted blocks, amplifier before and after, run outside CI), where the amplifier's unity-gain frequency also
+moved from 180 to 188 MHz. The same run holds the design's own rows.
 
 | Design row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Overshoot of the enabled CSA loop at 0.06 pC | 2 % or less | 0.23 % | 0.36 % (ff_cold) | extracted |
-| One minus the buffer gain at the CSA crossover | 5 % or less | 2.94 % | 3.42 % (ss_hot) | extracted |
+| Overshoot of the enabled CSA loop at 0.06 pC | 2 % or less | 0.21 % | 0.34 % (ff_cold) | extracted |
+| One minus the buffer gain at the CSA crossover | 5 % or less | 2.95 % | 3.42 % (ss_hot) | extracted |
 | FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 38 mV (ss_hot) | extracted |
-| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.2 us | 18.9 us (ss_hot) | extracted |
-| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 128 us (ss_hot) | extracted |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 18.7 us (ss_hot) | extracted |
+| Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) | extracted |
 | Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.589 pC | | extracted |
-| Rise time of the model fitted at the corner | 25 ns or less | 11.54 ns | 13.64 ns (ss_hot) | model |
+| Rise time of the model fitted at the corner | 25 ns or less | 11.59 ns | 13.81 ns (ss_hot) | model |
 | Second 0.6 pC pulse 50 us after the first, gain over the first's | 0.98 to 1.02 | 0.996 | 0.993 (ss_hot) | extracted |
-| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.05 mV | 8.57 mV (ff_cold) | extracted |
+| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.58 mV | 9.20 mV (ff_cold) | extracted |
+| Quarter range: gain, 0.24 to 2.4 pC | 0.2125 to 0.2875 mV/fC | 0.2483 to 0.2487 mV/fC | 0.2215 (ss_cold), 0.2801 (ff_cold) | extracted |
+| Quarter range: gain with GAIN_LO low over high, 0.6 pC | 3.92 to 4.08 | 3.982 | 3.977 (ff_cold), 3.989 (ss_cold) | extracted |
+| Quarter range: rise time 10-90 %, 2.4 pC as 1.2 mA for 2 ns | 25 ns or less | 10.22 ns | 11.84 ns (ss_hot) | extracted |
+| Quarter range: phase margin, CSA loop, bootstrap on | 50 deg or more | 107 deg | 72 deg (ss_cold) | extracted |
+| Quarter range: phase margin, CSA loop, bootstrap off | 50 deg or more | 115 deg | 113 deg (ff_cold) | extracted |
+| Quarter range: overshoot at 0.24 and at 2.4 pC | 2 % or less | 0.54, 0.72 % | 0.67, 0.89 % (ff_cold) | extracted |
+| Quarter range: OUT within 10 mV of IN after each change of GAIN_LO | 100 us or less | 0.04 us | 7.0 us (ss_cold) | extracted |
+| Quarter range: model rise error against the transistors, 2.4 pC | within 15 % | +1.5 % | +2.8 % (ff_cold) | model against extracted |
 
-The model's gain from 0.01 to 0.7 pC stays within 0.43 % of a straight line (0.983 to 0.987 mV/fC, model with
+The model's gain from 0.01 to 0.7 pC stays within 0.44 % of a straight line (0.982 to 0.987 mV/fC, model with
 its tt fit, `make model-linearity`, doc/records/model_linearity.csv). The transistors were not run over that
 range.
+
+## Quarter gain range
+
+With GAIN_LO high the feedback's lvt transmission gate S joins a second branch from a node X2 to OUT in parallel
+with Cf and Rf: three MIM plates equal to Cf's and three devices equal to Rf on the same gate. The feedback is then
+4 Cf in parallel with Rf / 4, so the gain is a quarter, Rf Cf and the return time are unchanged, and the ratio of
+the two gains is a ratio of matched plates. With GAIN_LO low, S is off and Rf2 holds X2 at OUT's DC level. The
+amplifier enables a second output sink in the quarter range, because at full scale there IN jumps by a few
+hundred mV, the output PMOS turns off and OUT would slew on one sink and overshoot (design review, case 29).
+Change GAIN_LO only while the channel is idle. OUT is back within 10 mV of IN within 7 us of a change at every
+corner.
+
+The range bench drives the pulse bench's detector with 0.24, 0.8 and 2.4 pC (2.4 pC as 1.2 mA for 2 ns),
+bootstrap on, and the loop and noise benches repeat their runs with GAIN_LO high (full sign-off run, every block
+extracted). The rows are the project's own, at every corner. The ENC in this range is an estimate and no row
+holds it. The overshoot is read as the loop bench reads its own: the peak over the settled level on a line
+through the output 200 and 400 ns after the edge.
+
+| Corner | Gain, 0.24 to 2.4 pC | Ratio of the ranges at 0.6 pC | Rise at 2.4 pC | Overshoot at 0.24, 2.4 pC | Phase margin, on and off | Settle after a change | ENC |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2483 to 0.2487 mV/fC | 3.982 | 10.22 ns | 0.54, 0.72 % | 107, 115 deg | 0.04 us | 4672 e |
+| ss_cold | 0.2215 to 0.2220 mV/fC | 3.989 | 9.26 ns | 0.26, 0.44 % | 72, 129 deg | 7.0 us | 4211 e |
+| ss_hot | 0.2217 to 0.2222 mV/fC | 3.986 | 11.84 ns | 0.42, 0.58 % | 108, 117 deg | 5.1 us | 5861 e |
+| ff_cold | 0.2797 to 0.2801 mV/fC | 3.977 | 8.81 ns | 0.67, 0.89 % | 105, 113 deg | 0.22 us | 3574 e |
+
+The second sink adds 0.50 mA, so the channel draws 3.21 mW idle with GAIN_LO high (power bench, tt). The test
+mode's code 15 (0.59 pC) gives a quarter of its step in the quarter range. The rate limit below holds in both
+ranges by design, because the branch puts three more devices equal to Rf beside it, but only GAIN_LO low was run.
 
 ## Rate limit
 
@@ -137,7 +182,7 @@ which still leaves room below it for a 0.6 pC step (rfreturn bench in the CI run
 |---|---|---|---|---|
 | tt | 17.0 us | 104 us | 4.9 nA | 8.2 kHz |
 | ss_cold | 17.8 us | 114 us | 4.5 nA | 7.5 kHz |
-| ss_hot | 21.5 us | 128 us | 4.1 nA | 6.8 kHz |
+| ss_hot | 21.5 us | 127 us | 4.1 nA | 6.9 kHz |
 | ff_cold | 13.3 us | 84 us | 5.9 nA | 9.8 kHz |
 
 ## Pile-up
@@ -150,41 +195,43 @@ From 50 us on it reads within 1 %, which the row above holds within 2 % at every
 
 | Corner | Gain of the first pulse | Second at 30 us, over the first | Second at 50 us, over the first |
 |---|---|---|---|
-| tt | 0.988 mV/fC | 0.951 | 0.996 |
-| ss_cold | 0.881 mV/fC | 0.983 | 0.998 |
-| ss_hot | 0.881 mV/fC | 0.966 | 0.993 |
-| ff_cold | 1.115 mV/fC | 0.921 | 0.998 |
+| tt | 0.989 mV/fC | 0.949 | 0.996 |
+| ss_cold | 0.884 mV/fC | 0.982 | 0.998 |
+| ss_hot | 0.884 mV/fC | 0.964 | 0.993 |
+| ff_cold | 1.114 mV/fC | 0.923 | 0.998 |
 
 ## Supply rejection
 
-With the channel idle and the detector on, a 20 mV step on VDD with 10 ns edges moves OUT by about 8 mV, the
-equivalent of about 7 fC at the input, and a small signal on VDD reaches OUT and VCM as below (supply bench, CI
+With the channel idle and the detector on, a 20 mV step on VDD with 10 ns edges moves OUT by 8 to 9 mV, the
+equivalent of about 8 fC at the input, and a small signal on VDD reaches OUT and VCM as below (supply bench, CI
 run, extracted). Most of it enters through the buffer: FAR follows the buffer's supply by about -28 dB, and the
 detector couples FAR's move into IN, where the CSA amplifies it about ten times. VCM's filter keeps VDD off VCM
 above a few kHz. A quiet supply for the channel is therefore recommended, and a slow supply change moves OUT's
-quiescent level with VCM.
+quiescent level with VCM. OUT's move after the step grew by about 0.6 mV at every corner when the gain range was
+added (8.05 to 8.58 mV at tt). The range switch's PMOS, whose n-well and gate sit at VDD while GAIN_LO is low and
+whose junctions lie on IN, is a likely path; no run has separated it.
 
 | Corner | OUT's largest move within 30 us of the step | VDD to OUT, 10 kHz | VDD to OUT, 1 MHz | VDD to VCM, 10 kHz | VDD to VCM, 1 MHz |
 |---|---|---|---|---|---|
-| tt | -8.05 mV | -12.9 dB | -8.0 dB | -23.2 dB | -45.6 dB |
-| ss_cold | -7.38 mV | -13.1 dB | -8.7 dB | -23.7 dB | -46.7 dB |
-| ss_hot | -7.42 mV | -12.3 dB | -8.6 dB | -26.1 dB | -46.5 dB |
-| ff_cold | -8.57 mV | -13.1 dB | -7.4 dB | -20.0 dB | -44.5 dB |
+| tt | -8.58 mV | -12.4 dB | -7.3 dB | -23.2 dB | -45.6 dB |
+| ss_cold | -7.97 mV | -12.7 dB | -8.0 dB | -23.7 dB | -46.7 dB |
+| ss_hot | -8.04 mV | -11.8 dB | -7.9 dB | -26.1 dB | -46.5 dB |
+| ff_cold | -9.20 mV | -12.7 dB | -6.8 dB | -20.0 dB | -44.5 dB |
 
 ## Detector capacitance
 
 The rise grows with the detector capacitance much more slowly with the bootstrap on, and the gain falls as
 100/(100 + Cdet) of the charge reaches Cf. Transistor points at 1, 10 and 30 pF lie beside the model's curves
-(tt, `make model-cdet`, doc/records/model_cdet.csv, run before the bias and injection blocks were drawn).
+(tt, `make model-cdet`, doc/records/model_cdet.csv, every block extracted).
 
 | Detector | Rise, on | Rise, off | Gain, on | Source |
 |---|---|---|---|---|
-| 1 pF | 7.48 ns | 11.41 ns | 1.074 mV/fC | extracted |
-| 10 pF | 11.35 ns | 42.71 ns | 0.988 mV/fC | extracted |
-| 30 pF | 22.17 ns | 94.95 ns | 0.832 mV/fC | extracted |
+| 1 pF | 6.95 ns | 11.31 ns | 1.074 mV/fC | extracted |
+| 10 pF | 11.40 ns | 43.10 ns | 0.989 mV/fC | extracted |
+| 30 pF | 22.43 ns | 95.33 ns | 0.834 mV/fC | extracted |
 
 With the bootstrap on, the rise stays below 25 ns up to 30 pF, but above about 27 pF the gain at tt falls
-below 0.85 mV/fC (model, 0.867 mV/fC at 25 pF and 0.834 at 30 pF).
+below 0.85 mV/fC (model, 0.867 mV/fC at 25 pF and 0.833 at 30 pF).
 
 ![Rise time against detector capacitance](datasheet_rise_cdet.png)
 
@@ -197,13 +244,13 @@ move. Keep FAR's stray well below 1 pF where the peak is read as the charge.
 | Stray at FAR | Rise 10-90 % | Overshoot |
 |---|---|---|
 | none | 11.4 ns | 0.3 % |
-| 2 pF | 11.9 ns | 3.8 % |
-| 5 pF | 14.4 ns | 9.5 % |
-| 10 pF | 17.6 ns | 13.5 % |
-| 20 pF | 21.7 ns | 15.5 % |
+| 2 pF | 11.7 ns | 3.0 % |
+| 5 pF | 14.2 ns | 8.4 % |
+| 10 pF | 17.4 ns | 12.5 % |
+| 20 pF | 21.7 ns | 14.7 % |
 
-These figures are from doc/plots/far_stray.sp at tt, run by `make datasheet-plots` with the bias and injection
-blocks still schematics (doc/records/far_stray.md).
+These figures are from doc/plots/far_stray.sp at tt, run by `make datasheet-plots` with every block extracted
+(doc/records/far_stray.md).
 
 ## Test mode
 
@@ -245,22 +292,27 @@ joined into one macro and no LEF is written.
 
 | Block | Area | Own row | tt | Worst (corner) |
 |---|---|---|---|---|
-| aegcsa_amp | 1465 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 180 MHz | 159 MHz (ss_hot) |
+| aegcsa_amp | 1748 um2 | unity-gain frequency with its channel loads, 45 MHz or more | 188 MHz | 167 MHz (ss_hot) |
 | aegcsa_buffer | 1890 um2 | one minus the buffer gain at 10 MHz with the detector on FAR, 5 % or less | 4.19 % | 4.65 % (ss_hot) |
-| aegcsa_feedback | 679 um2 | extracted IN to OUT capacitance over a kit MIM of 21.25 um square, 0.99 to 1.01 | 1.0014 | 1.0073 (ff_cold) |
+| aegcsa_feedback | 2698 um2 | extracted IN to OUT capacitance with GAIN_LO low over a kit MIM of 21.25 um square, 0.99 to 1.01 | 0.9998 | 0.9930 (ss_hot), 1.0076 (ff_cold) |
+| | | the same with GAIN_LO high over that with it low, 3.96 to 4.04 | 4.0007 | 3.9969 (ss_cold) |
 | aegcsa_bias | 3772 um2 | VCM with the amp's and buffer's bias diodes as loads, 0.85 to 1.05 V | 0.959 V | 0.911 V (ss_cold), 1.007 V (ff_cold) |
 | aegcsa_inject | 2180 um2 | charge of bit 3 over eight times that of bit 0, 0.99 to 1.01 | 0.9980 | 0.9977 (ff_cold) |
 
 The input pairs of the amplifier and of both halves of the buffer are common-centroid ABBA rows with a dummy at
-each end and a guard ring. Cf is one MIM plate of 20.81 um square with its bottom plate on OUT, and extraction
-adds 39 fF between its own terminals, so the extracted IN to OUT capacitance is 0.917 pF at tt. In the bias
+each end and a guard ring. The amplifier's second sink M8 sits beside M7 with its lvt switch M9 between its
+drains and OUT. Cf and the three plates of the quarter range form a 2 x 2 array of 20.62 um MIM plates with the
+same neighbours each, every bottom plate on OUT. Extraction adds about 40 fF between a plate's own terminals and
+14 fF from X2 to IN across the stripes of the switch S, which sits beside IN, so the extracted IN to OUT
+capacitance is 0.916 pF at tt with GAIN_LO low. The 14 fF count in the default range only, so a 52 fF metal comb
+from X2 to OUT, drawn in the layout and not in the schematic, brings the ratio of the two ranges back to four. In the bias
 block the reference diode sits between the two output mirrors with a dummy at each end, the kit's poly resistors
 are drawn as its generator draws them, VCM's 44 um MIM has its bottom plate on VSS, and every replica and filter
 device is drawn on its own. The injection array is a 7 x 5 grid of 3.01 um MIM units. The 15 active units fill
 the inner 5 x 3, each bit symmetric about bit 0 at the centre, and the ring of 20 dummies has both plates on VSS,
 so they add nothing to IN. Magic adds about 1.9 fF to each unit in the array, so the unit was sized from its
 extracted charge: 21.8 fF x VDD, and 0.589 pC for code 15 at 1.8 V (inject bench, tt). The drawn blocks add up to
-9986 um2. The sequencer's reference implementation is 60 x 60 um on sky130_fd_sc_hd
+12288 um2. The sequencer's reference implementation is 60 x 60 um on sky130_fd_sc_hd
 (flow/).
 
 ![aegcsa_amp](aegcsa_amp_layout.png)
@@ -271,12 +323,11 @@ extracted charge: 21.8 fF x VDD, and 0.589 pC for code 15 at 1.8 V (inject bench
 
 ## Curves
 
-Each curve is at tt with the amplifier, buffer and feedback extracted and the bias and injection blocks as
-schematics, made by `make datasheet-plots` before those two blocks were drawn; the curves have not been remade
-since. The tables above are from the run with every block extracted.
+Each curve is at tt with every block extracted (capacitance only) and joined by the hand-written top, made by
+`make datasheet-plots`.
 
-![Pulse response at 0.06, 0.2 and 0.6 pC, bootstrap on and off](datasheet_pulse.png)
+![Pulse response at 0.06, 0.2 and 0.6 pC, bootstrap on and off, and at 0.24, 0.8 and 2.4 pC in the quarter range](datasheet_pulse.png)
 
-![Loop gains of the CSA loop, bootstrap on and off, and of the buffer loop](datasheet_loops.png)
+![Loop gains of the CSA loop, bootstrap on and off and in the quarter range, and of the buffer loop](datasheet_loops.png)
 
 ![Output noise density, bootstrap on and off](datasheet_noise.png)

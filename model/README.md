@@ -46,24 +46,24 @@ ibuf tanh(gmb (input - V(far)) / ibuf) into FAR, which also has gob to vcm and c
 
 ## Parameters
 
-Values are the defaults, from the model bench at tt with the amplifier and the feedback block as schematics
-and the other blocks extracted (capacitance only). The quarter range's values come from the same block decks
+Values are the defaults, from the model bench at tt with every block extracted (capacitance only), `make
+model-defaults`. The quarter range's values come from the same block decks
 run a second time with GAIN_LO high.
 
 | Parameter | tt | Block run that sets it |
 |---|---|---|
 | vcm | 0.959 V | bias: operating point, mirror outputs into diodes as in the channel |
-| a0, f1 | 463, 248 kHz | amp: open-loop ac with 2 pF and the feedback block on OUT, least squares on the complex logarithm down to a gain of 0.3 |
-| fz, f2, f3 | 78.6, 232, 232 MHz | amp: the same fit |
-| slew_fall, slew_rise | 108.0, 116.3 V/us | amp: 0.6 pC through 1 pF from a 0.6 V step into IN with the feedback block and 2 pF; scaled until the model's own run of that bench falls at the amplifier's 20-80 % rate (76.4 V/us) |
-| slew_fall_lo | 75.9 V/us | amp with GAIN_LO high: 2.4 pC through 4 pF from a 0.6 V step, feedback block in the quarter range; scaled the same way to the amplifier's rate (63.2 V/us) |
+| a0, f1 | 463, 237 kHz | amp: open-loop ac with 2 pF and the feedback block on OUT, least squares on the complex logarithm down to a gain of 0.3 |
+| fz, f2, f3 | 73.0, 213, 213 MHz | amp: the same fit |
+| slew_fall, slew_rise | 98.6, 108.8 V/us | amp: 0.6 pC through 1 pF from a 0.6 V step into IN with the feedback block and 2 pF; scaled until the model's own run of that bench falls at the amplifier's 20-80 % rate (71.2 V/us) |
+| slew_fall_lo | 66.8 V/us | amp with GAIN_LO high: 2.4 pC through 4 pF from a 0.6 V step, feedback block in the quarter range; scaled the same way to the amplifier's rate (57.4 V/us) |
 | out_low, out_high | 0.00, 1.73 V | amp: dc sweep in open loop |
 | soft | 20 mV | chosen, not fitted |
-| cf, cf_lo | 0.880, 3.518 pF | feedback: ac at 10 MHz, OUT held, GAIN_LO low and high |
+| cf, cf_lo | 0.917, 3.666 pF | feedback: ac at 10 MHz, OUT held, GAIN_LO low and high |
 | rf, rf_lo | 7.38, 1.84 MOhm | feedback: ac at 10 Hz |
 | ilim_fall, ilim_fall_lo | 5.88, 23.5 nA | feedback: dc sweep of OUT from 0.75 V below IN to 0.35 V above, tanh fit below |
 | vrise | 56 mV | feedback: the same sweep, exponential fit above |
-| cin, cin_lo | 0.488, 0.956 pF | amp input with OUT held, buffer input with FAR following IN, injection array with INJ low, feedback's stray at IN with GAIN_LO low and high |
+| cin, cin_lo | 0.493, 0.987 pF | amp input with OUT held, buffer input with FAR following IN, injection array with INJ low, feedback's stray at IN with GAIN_LO low and high |
 | gmb, ibuf | 2.79 mS, 0.658 mA | buffer: dc sweep of IN by 0.3 V either way, FAR held at vcm |
 | gob, cfar | 117 uS, 23 fF | buffer: ac at 1 MHz into FAR, both inputs held |
 | ca | 0.257 pF | buffer: capacitance at IN with FAR held, less that with FAR following IN |
@@ -88,24 +88,23 @@ parameter. Any failed simulation or fit ends it with a non-zero exit. The row mo
 the specification's 15 %, and the project's row model_rise holds the model's own rise to 25 ns, so a slip in a
 block that moves the fitted parameters also fails a model figure.
 
-Results of the model bench, `signoff sim` of the bench `model` at each corner, with the amplifier and the
-feedback block as schematics and the bias, buffer and injection blocks extracted:
+Results of the model bench in the full sign-off run (`make signoff`, as CI runs it), with every block extracted:
 
 | Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
 |---|---|---|---|---|---|
-| tt | 11.23 ns | 11.45 ns | +2.0 % | 1.031 mV/fC | 1.029 mV/fC |
-| ss_cold | 10.63 ns | 10.56 ns | -0.7 % | 0.916 mV/fC | 0.915 mV/fC |
-| ss_hot | 13.65 ns | 13.63 ns | -0.1 % | 0.916 mV/fC | 0.914 mV/fC |
-| ff_cold | 8.93 ns | 9.37 ns | +4.9 % | 1.169 mV/fC | 1.167 mV/fC |
+| tt | 11.40 ns | 11.59 ns | +1.7 % | 0.989 mV/fC | 0.987 mV/fC |
+| ss_cold | 10.80 ns | 10.69 ns | -1.0 % | 0.884 mV/fC | 0.884 mV/fC |
+| ss_hot | 13.85 ns | 13.81 ns | -0.3 % | 0.884 mV/fC | 0.882 mV/fC |
+| ff_cold | 9.09 ns | 9.48 ns | +4.2 % | 1.114 mV/fC | 1.111 mV/fC |
 
 The same runs in the quarter range, 2.4 pC:
 
 | Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
 |---|---|---|---|---|---|
-| tt | 9.92 ns | 10.16 ns | +2.5 % | 0.2589 mV/fC | 0.2575 mV/fC |
-| ss_cold | 9.02 ns | 9.33 ns | +3.5 % | 0.2297 mV/fC | 0.2291 mV/fC |
-| ss_hot | 11.54 ns | 11.87 ns | +2.8 % | 0.2298 mV/fC | 0.2292 mV/fC |
-| ff_cold | 8.49 ns | 8.80 ns | +3.7 % | 0.2935 mV/fC | 0.2921 mV/fC |
+| tt | 10.22 ns | 10.37 ns | +1.5 % | 0.2487 mV/fC | 0.2471 mV/fC |
+| ss_cold | 9.26 ns | 9.49 ns | +2.5 % | 0.2220 mV/fC | 0.2213 mV/fC |
+| ss_hot | 11.84 ns | 12.06 ns | +1.9 % | 0.2222 mV/fC | 0.2213 mV/fC |
+| ff_cold | 8.81 ns | 9.06 ns | +2.8 % | 0.2799 mV/fC | 0.2782 mV/fC |
 
 ## Records
 
@@ -113,15 +112,13 @@ Two records are runs of the model with its default parameters, outside CI, writt
 through model/records.toml:
 
 - doc/records/model_linearity.csv (`make model-linearity`): the gain from 0.01 to 0.7 pC with a 10 pF
-  detector. It runs from 0.983 to 0.987 mV/fC, within 0.43 % of a straight line.
+  detector. It runs from 0.982 to 0.987 mV/fC, within 0.44 % of a straight line.
 - doc/records/model_cdet.csv (`make model-cdet`): rise and gain against a detector of 1 to 30 pF, bootstrap
-  on and off, with the extracted transistors at 1, 10 and 30 pF beside them. The model rises 1.5 to 5 % slower
-  than the transistors at those points, 7.85 against 7.48 ns at 1 pF and 22.8 against 22.2 ns at 30 pF with
-  the bootstrap on.
+  on and off, with the extracted transistors at 1, 10 and 30 pF beside them. The model rises 0.4 to 3.3 %
+  slower than the transistors at those points, 7.19 against 6.95 ns at 1 pF and 22.9 against 22.4 ns at 30 pF
+  with the bootstrap on.
 
-Both records were written with the earlier defaults, fitted on the extracted amplifier and feedback block
-before the quarter range was added, and have not been rerun with the defaults above. Both run with GAIN_LO
-low.
+Both records were written with the defaults above, and both run with GAIN_LO low.
 
 ## What the model leaves out
 
@@ -132,8 +129,8 @@ low.
 - IN, OUT and FAR sit exactly at vcm, with no offset of the amplifier or the buffer.
 - The buffer's mirror pole is left out. Its transconductance lags by 1.2 degrees at 32 MHz at ss_cold
   (buffer alone, ac run outside the bench).
-- The rising slew takes the falling fit's scale, and the model's rising rate is 0.96 of the amplifier's at
-  tt (78.7 against 82.2 V/us), which bears on OUT's return after a falling INJ edge.
+- The rising slew takes the falling fit's scale, and the model's rising rate is 0.95 of the amplifier's at
+  tt (74.6 against 78.6 V/us, model bench at tt, every block extracted), which bears on OUT's return after a falling INJ edge.
 - In the quarter range the amplifier keeps the low range's gain, poles and rising slew, although the second
   sink leg and 4 Cf on OUT move its output stage. idd stays the low range's, while the amplifier alone draws
   0.67 mA with GAIN_LO low and 1.18 mA with it high (schematic, tt, operating point outside the bench).
