@@ -166,8 +166,10 @@ layouts are in doc/ (aegcsa_*_layout.png), made by `make layout-plots`.
 ### Crossings
 
 Each block's shortest bench was also run at six crossings of the supply, temperature and passive ranges, outside
-CI (`make crossings`). No row of the specification missed there. The figures are in doc/crossings.md; that run
-had the bias and injection blocks as schematics and has not been repeated since they were drawn.
+CI (`make crossings`, every block extracted, the quarter range included). No row of the specification missed
+there. The feedback's own row cf_ratio read 1.0111 at the hot fast crossing against its limit of 1.01, while the
+channel's gain there stayed at 1.113 mV/fC (doc/notes/feedback-crossing-cf-ratio.md). The figures are in
+doc/crossings.md.
 
 ### Planted faults
 
