@@ -45,6 +45,18 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
 
+# the channel macro places the drawn leaves, so it is remade whenever one of
+# them changes; its one run writes the cell, its gds and its lef
+CHANNEL := build/layout/aegcsa_channel
+LEAF_LAYOUTS := $(filter-out $(CHANNEL).mag,$(LAYOUTS))
+
+layout: $(CHANNEL).gds $(CHANNEL).lef
+
+$(CHANNEL).mag $(CHANNEL).gds $(CHANNEL).lef &: layout/aegcsa_channel.tcl $(LEAF_LAYOUTS)
+	rm -f $(CHANNEL).mag $(CHANNEL).gds $(CHANNEL).lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $(CHANNEL).mag && test -s $(CHANNEL).gds && test -s $(CHANNEL).lef
+
 # pictures of the drawn blocks for the documents, from the gds that signoff's
 # extraction writes
 layout-plots: layout
