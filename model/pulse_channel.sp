@@ -1,6 +1,5 @@
 * aegcsa channel on transistors, one charge pulse from the detector
 
-.include $ROOT/spice/aegcsa_channel.spice
 .csparam stop={stop}
 
 vdd VDD 0 {vdd}
