@@ -219,9 +219,14 @@ built, so nothing in the project carries it; their rows say which runs would sho
      - serious
      - aegcsa_bias and aegcsa_inject are drawn by one Magic script each and listed with their layouts, so
        every bench of the channel simulates all five blocks extracted. Each has a configuration of kind
-       analog with one row on the block alone. The channel drawn as one macro with its LEF is later work.
-     - analog configurations aegcsa_bias and aegcsa_inject (drc, lvs and their rows); every row of the
-       channel's configuration
+       analog with one row on the block alone. The channel is then drawn as one macro (layout/aegcsa_channel.tcl,
+       128 x 130 um) with its LEF, and listed with its layout, so every deck that instantiates the channel
+       simulates one flat extraction of it, top-level wiring included. The loop bench, which breaks both loops
+       inside the channel, and the inject bench and the model's block runs, which take one block alone, keep
+       the leaves' own extractions.
+     - analog configurations aegcsa_bias, aegcsa_inject and aegcsa_channel (drc, lvs, lef and their rows,
+       the macro's gain at 0.6 pC on its flat extraction); every row of the channel's configuration in the
+       full sign-off run
    * - 25
      - A planned triode Rf (lvt PMOS, W 0.42 um, L 100 um, gate at VSS) keeps its n-well at VDD, so at
        ss_cold it reads 46 to 49 MOhm and 1 to 2 nA at 0.3 V. The second pile-up pulse then reads

@@ -16,8 +16,7 @@ from fit import ROOT, MeasureError, Runner, pulse_rise  # noqa: E402
 # the model with nothing on its card runs on the defaults that make model-defaults wrote
 DEFAULT_CARD = ".model channel aegcsa_channel_model"
 MODEL = "the Verilog-A channel with its default parameters (the tt fit)"
-EXTRACTED = ("the channel on transistors at tt, with every block extracted (capacitance only) and joined by the"
-             " hand-written top")
+EXTRACTED = "the channel on transistors at tt, one flat extraction of the drawn macro (capacitance only)"
 
 
 def pulse(runner, name, charge, cdet, enable):

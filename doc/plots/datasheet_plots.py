@@ -1,7 +1,8 @@
 """Datasheet curves from the tt runs that `make datasheet-plots` leaves in build/plots.
 
-Every curve is the channel with its five blocks extracted from their layouts
-(capacitance only), joined by the hand-written top, at tt.
+Every curve is the drawn macro as one flat extraction (capacitance only) at tt,
+except the loop gains, whose bench breaks both loops inside the channel and so
+joins the five blocks' own extractions as the hand-written top does.
 """
 
 import csv
@@ -17,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import measure
 
 RUNS = Path("build/plots")
-SOURCE = "every block extracted, hand-written top; tt"
+SOURCE = "drawn macro, one flat extraction; tt"
 
 
 def finish(figure, path, made_by, source=SOURCE):
@@ -70,7 +71,7 @@ def loops(folder, path):
     magnitude.legend(fontsize=7)
     for axes in (magnitude, phase):
         axes.grid(alpha=0.3, which="both")
-    finish(figure, path, "make datasheet-plots (benches/loop.sp)")
+    finish(figure, path, "make datasheet-plots (benches/loop.sp)", "five blocks' own extractions, hand-written top; tt")
 
 
 def noise(folder, path):
@@ -122,7 +123,7 @@ def detector(records, path):
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     finish(figure, path, f"make model-cdet, then make datasheet-plots",
-           "model with its tt fit; points: every block extracted, tt")
+           "model with its tt fit; points: drawn macro extracted, tt")
 
 
 def far_stray(folder, path):

@@ -33,31 +33,49 @@ the range switch S, so the drawn feedback block extracts at 0.916 pF with GAIN_L
 three more plates equal to Cf and three more devices equal to Rf, so the gain is a quarter while Rf Cf stays the
 same, and the ratio of the two gains is a ratio of matched plates.
 
+The channel is delivered as one drawn macro, layout/aegcsa_channel.tcl, 128 x 130 um (0.0166 mm2), which places
+the five drawn blocks and joins them with short straight wires. `make layout` writes its .mag, GDS and LEF
+(CLASS BLOCK) in build/layout, and rtl/aegcsa_channel.v gives its ports, supplies included, for chip-level
+netlists. IN runs as one metal4 bus between the two rows of blocks, with VSS on one side and VDD on the other.
+
+| Edge | Pins (metal) |
+|---|---|
+| West | INJ0 to INJ3 (metal2), IN (metal4), FAR (metal3, 8 um wide) |
+| South | IREF, BUF_EN (metal3) |
+| North | OUT, VDD (metal3) |
+| East | VSS (metal3), GAIN_LO (metal2) |
+
+![aegcsa_channel](doc/aegcsa_channel_layout.png)
+
 ## Results
 
 The datasheet, doc/datasheet.md, gives the ports, operating conditions, test-mode timing, rate limit and curves.
 
 Every figure below is from `signoff run signoff/aegcsa.toml` in the full sign-off run (`make signoff`, which `make
-test` runs in CI), with all five blocks drawn and extracted (capacitance only) and the hand-written top joining
-them, so the top-level wiring is not extracted. The typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
+test` runs in CI). Every deck that instantiates the channel simulates one flat extraction of the drawn macro
+(capacitance only), top-level wiring included. Three runs take blocks on their own and use each leaf's own
+extraction instead: the loop bench, which breaks the CSA loop between the amplifier and OUT and the buffer loop
+between the buffer and FAR, both inside the macro; the inject bench, which holds IN of the array alone at VCM;
+and the model's block runs. signoff reports every row as met on extracted netlists, none on a schematic. The
+typical corner is tt at 1.8 V and 27 C. The worst corner is taken over tt,
 ss_cold, ss_hot and ff_cold, with 20 mismatch samples of the pulse bench and 10 of the test-mode bench at tt.
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | Charge gain, 0.06 to 0.6 pC | 0.85 to 1.15 mV/fC | 0.988 to 0.989 | 0.883 (ss_cold), 1.114 (ff_cold) |
-| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.988 to 0.990 | |
-| Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.4 ns | 13.9 ns (ss_hot) |
-| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.291 (ss_cold) |
-| ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2654 e | 2961 e (ss_hot) |
+| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.987 to 0.990 | |
+| Rise time 10-90 %, 0.6 pC | 25 ns or less (stretch 15 ns) | 11.5 ns | 13.9 ns (ss_hot) |
+| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.292 (ss_cold) |
+| ENC estimate, 10 kHz to 100 MHz | 8000 e or less (stretch 5000 e) | 2651 e | 2957 e (ss_hot) |
 | Phase margin, csa loop, bootstrap on | 50 deg or more | 109 deg | 104 deg (ss_cold) |
 | Phase margin, csa loop, bootstrap off | 50 deg or more | 101 deg | 100 deg (ff_cold) |
 | Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 93 deg (ff_cold) |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.29 % | 0.61 % (ff_cold) |
-| Test-mode peak error with mismatch | within 5 % | 0.57 % | |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.32 % | 0.62 % (ff_cold) |
+| Test-mode peak error with mismatch | within 5 % | 0.58 % | |
 | DONE after rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us |
 | Supply power, idle | 6 mW or less | 2.30 mW | |
 | Start-up to OUT within 10 mV of IN | 10 ms or less | 3.1 ms | 4.0 ms (ss_hot) |
-| Model rise error against the transistors | within 15 % | +1.7 % | +4.2 % (ff_cold) |
+| Model rise error against the transistors | within 15 % | +1.2 % | +3.7 % (ff_cold) |
 | Sequencer bench, failed checks of 144 | 0 | 0 | |
 | Sequencer reset test in Icarus, unknown outputs | 0 | 0 | |
 | Sequencer flow, worst setup and hold slack | 0 ns or more | 797.8 ns, 0.21 ns | |
@@ -69,21 +87,21 @@ The project adds rows of its own, from the design review, at every corner unless
 |---|---|---|---|
 | Overshoot of the enabled loop at 0.06 pC | 2 % or less | 0.21 % | 0.34 % (ff_cold) |
 | One minus the buffer gain at the csa crossover | 5 % or less | 2.95 % | 3.42 % (ss_hot) |
-| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 38 mV (ss_hot) |
-| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 18.7 us (ss_hot) |
+| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 40 mV (ss_hot) |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.4 us | 18.8 us (ss_hot) |
 | Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.589 pC | |
 | Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) |
 | Rise time of the Verilog-A model fitted at the corner | 25 ns or less | 11.6 ns | 13.8 ns (ss_hot) |
 | Second 0.6 pC pulse 50 us after the first, gain over the first's | 0.98 to 1.02 | 0.996 | 0.993 (ss_hot) |
 | OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.6 mV | 9.2 mV (ff_cold) |
 | Quarter range: gain, 0.24 to 2.4 pC | 0.2125 to 0.2875 mV/fC | 0.2483 to 0.2487 | 0.2215 (ss_cold), 0.2801 (ff_cold) |
-| Quarter range: gain with GAIN_LO low over high, 0.6 pC | 3.92 to 4.08 | 3.982 | 3.977 (ff_cold), 3.989 (ss_cold) |
-| Quarter range: rise time 10-90 %, 2.4 pC | 25 ns or less | 10.2 ns | 11.8 ns (ss_hot) |
+| Quarter range: gain with GAIN_LO low over high, 0.6 pC | 3.92 to 4.08 | 3.981 | 3.976 (ff_cold), 3.988 (ss_cold) |
+| Quarter range: rise time 10-90 %, 2.4 pC | 25 ns or less | 10.2 ns | 11.9 ns (ss_hot) |
 | Quarter range: phase margin, csa loop, bootstrap on | 50 deg or more | 107 deg | 72 deg (ss_cold) |
 | Quarter range: phase margin, csa loop, bootstrap off | 50 deg or more | 115 deg | 113 deg (ff_cold) |
 | Quarter range: overshoot at 0.24 and at 2.4 pC | 2 % or less | 0.72 % | 0.89 % (ff_cold) |
-| Quarter range: OUT within 10 mV of IN after each change of GAIN_LO | 100 us or less | 0.04 us | 7.0 us (ss_cold) |
-| Quarter range: model rise error against the transistors, 2.4 pC | within 15 % | +1.5 % | +2.8 % (ff_cold) |
+| Quarter range: OUT within 10 mV of IN after each change of GAIN_LO | 100 us or less | 0.04 us | 7.1 us (ss_cold) |
+| Quarter range: model rise error against the transistors, 2.4 pC | within 15 % | +1.3 % | +2.7 % (ff_cold) |
 
 The model rows compare the Verilog-A channel, refitted at each corner from runs of each block alone, with the
 transistors on the pulse bench (model/README.md). The sequencer's bench drives the model through d_cosim and
@@ -115,10 +133,10 @@ that into IN through the detector (doc/notes/supply-buffer-rejection.md).
 
 | Corner | OUT's move after the step | VDD to OUT, 10 kHz | 1 MHz | VDD to VCM, 10 kHz | 1 MHz |
 |---|---|---|---|---|---|
-| tt | -8.58 mV | -12.4 dB | -7.3 dB | -23.2 dB | -45.6 dB |
-| ss_cold | -7.97 mV | -12.7 dB | -8.0 dB | -23.7 dB | -46.7 dB |
-| ss_hot | -8.04 mV | -11.8 dB | -7.9 dB | -26.1 dB | -46.5 dB |
-| ff_cold | -9.20 mV | -12.7 dB | -6.8 dB | -20.0 dB | -44.5 dB |
+| tt | -8.59 mV | -12.4 dB | -7.3 dB | -23.2 dB | -45.2 dB |
+| ss_cold | -7.98 mV | -12.6 dB | -8.0 dB | -23.7 dB | -46.3 dB |
+| ss_hot | -8.05 mV | -11.8 dB | -7.9 dB | -26.2 dB | -46.1 dB |
+| ff_cold | -9.21 mV | -12.7 dB | -6.8 dB | -20.0 dB | -44.2 dB |
 
 ### Quarter gain range
 
@@ -131,16 +149,17 @@ The ENC in this range is an estimate and no row holds it. The second sink adds 0
 
 | Corner | Gain | Ratio at 0.6 pC | Rise at 2.4 pC | Overshoot at 0.24, 2.4 pC | Margin on, off | Settle | ENC |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2483 to 0.2487 mV/fC | 3.982 | 10.2 ns | 0.54, 0.72 % | 107, 115 deg | 0.04 us | 4672 e |
-| ss_cold | 0.2215 to 0.2220 mV/fC | 3.989 | 9.3 ns | 0.26, 0.44 % | 72, 129 deg | 7.0 us | 4211 e |
-| ss_hot | 0.2217 to 0.2222 mV/fC | 3.986 | 11.8 ns | 0.42, 0.58 % | 108, 117 deg | 5.1 us | 5861 e |
-| ff_cold | 0.2797 to 0.2801 mV/fC | 3.977 | 8.8 ns | 0.67, 0.89 % | 105, 113 deg | 0.22 us | 3574 e |
+| tt | 0.2483 to 0.2487 mV/fC | 3.981 | 10.2 ns | 0.54, 0.72 % | 107, 115 deg | 0.04 us | 4654 e |
+| ss_cold | 0.2215 to 0.2220 mV/fC | 3.988 | 9.3 ns | 0.27, 0.44 % | 72, 129 deg | 7.1 us | 4195 e |
+| ss_hot | 0.2217 to 0.2222 mV/fC | 3.985 | 11.9 ns | 0.42, 0.58 % | 108, 117 deg | 3.3 us | 5834 e |
+| ff_cold | 0.2797 to 0.2801 mV/fC | 3.976 | 8.8 ns | 0.67, 0.89 % | 105, 113 deg | 0.40 us | 3563 e |
 
 ### Drawn blocks
 
-Every block is drawn by one Magic Tcl script in layout/. Each has a configuration of kind analog in signoff/
-that checks DRC (Magic's full rules and the kit's KLayout deck), LVS and one row on that block alone, at the same
-four corners. All five end SIGNOFF PASS in the CI run above.
+Every block is drawn by one Magic Tcl script in layout/, and so is the macro that places them. Each has a
+configuration of kind analog in signoff/ that checks DRC (Magic's full rules and the kit's KLayout deck), LVS and
+one row on that cell alone, at the same four corners; the macro's also checks its LEF. All six end SIGNOFF PASS
+in the full sign-off run.
 
 | Block | Area | Own row | tt | Worst (corner) |
 |---|---|---|---|---|
@@ -150,6 +169,7 @@ four corners. All five end SIGNOFF PASS in the CI run above.
 | | | the same with GAIN_LO high over that with it low, 3.96 to 4.04 | 4.0007 | 3.9969 (ss_cold) |
 | aegcsa_bias | 3772 um2 | VCM with the amp's and buffer's bias diodes as loads, 0.85 to 1.05 V | 0.959 V | 0.911 V (ss_cold), 1.007 V (ff_cold) |
 | aegcsa_inject | 2180 um2 | charge of bit 3 over eight times that of bit 0, 0.99 to 1.01 | 0.9980 | 0.9977 (ff_cold) |
+| aegcsa_channel | 16640 um2 | gain of the macro at 0.6 pC on one flat extraction, 0.85 to 1.15 mV/fC | 0.989 mV/fC | 0.884 (ss_cold), 1.113 (ff_cold) |
 
 The input pairs of the amplifier and of both halves of the buffer are common-centroid ABBA rows with a dummy at
 each end and a guard ring. In the bias block the reference diode sits between the two output mirrors with a
@@ -160,7 +180,7 @@ injects 21.8 fF x VDD (inject bench at tt). The feedback's four plates form a 2 
 neighbours each, and the lvt switch S sits beside IN. S's stripes put 14 fF between X2 and IN, which adds to Cf
 in the default range only, so a 52 fF metal comb from X2 to OUT, drawn in the layout and not in the schematic,
 restores the ratio of the two ranges (doc/notes/feedback-switch-coupling.md). The drawn blocks add up to
-12288 um2 against a budget of 0.03 mm2. Pictures of the
+12288 um2, and the macro that joins them is 16640 um2 against a budget of 0.03 mm2. Pictures of the
 layouts are in doc/ (aegcsa_*_layout.png), made by `make layout-plots`.
 
 ### Crossings
@@ -174,7 +194,8 @@ doc/crossings.md.
 ### Planted faults
 
 Each configuration's faults check applies a planted patch from tests/faults/ to a copy, rebuilds it and reruns
-the row named. The five patches make six entries, and all six were caught in the full sign-off run.
+the row named. The five patches make six entries, and all six were caught in the full sign-off run. The circuit
+patches rebuild their block and the macro, so each is caught through the flat extraction of the drawn channel.
 
 | Fault | Patch | Row that fails |
 |---|---|---|
@@ -187,7 +208,7 @@ the row named. The five patches make six entries, and all six were caught in the
 ### Open items
 
 signoff/pending is empty: every row of the specification is built and met, and every configuration ends SIGNOFF
-PASS in the CI run.
+PASS in the full sign-off run.
 
 ## Departures from the plan's budgets
 
@@ -242,11 +263,11 @@ corner.
 | xschem/ | the five leaf cells, schematic and symbol |
 | spice/ | aegcsa_channel, the top, written by hand |
 | benches/ | one ngspice deck a bench, and `measure.py`, which reads their waveforms and prints the figures |
-| rtl/ | aegcsa_sequencer and its co-simulation wrapper |
+| rtl/ | aegcsa_sequencer and its co-simulation wrapper, and the channel's port view |
 | tb/ | the sequencer's self-checking bench (Verilator, and d_cosim around the model) and reset test (Icarus) |
 | model/ | the Verilog-A channel, its default parameters, the model bench and its block decks |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC and script |
-| layout/ | one Magic Tcl script a drawn block |
+| layout/ | one Magic Tcl script a drawn block, and aegcsa_channel, the macro that places them |
 | signoff/ | configurations of the channel and of each drawn block, the copy of the locked limits, and the open items |
 | crossings/ | configurations and corners of the crossing runs, and the script that reports them |
 | doc/ | datasheet, design review, crossings, design notes, records, plots and the scripts that make them |

@@ -73,27 +73,29 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 
 Every figure in this section comes from `signoff run signoff/aegcsa.toml` in the full sign-off run (`make signoff`,
 which `make test` runs in CI) unless stated.
-In that run every block is drawn and extracted (capacitance only), joined by the hand-written top, whose wiring
-is not extracted; the column Source marks such figures as extracted. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+In that run every deck that instantiates the channel simulates one flat extraction of the drawn macro
+(capacitance only), top-level wiring included, and the column Source marks such figures as extracted. The loop
+bench, which breaks both loops inside the macro, the inject bench, which holds the array's IN at VCM, and the
+model's block runs use each block's own extraction. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C, resistors and capacitors high), ss_hot (ss, 1.71 V, 85 C, high) and ff_cold (ff, 1.89 V, -40 C, low).
 Mismatch runs use 20 fixed seeds of the pulse bench and 10 of the test-mode bench at tt.
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
 | Charge gain, 0.06 to 0.6 pC, bootstrap on | 0.85 to 1.15 mV/fC | 0.988 to 0.989 mV/fC | 0.883 (ss_cold), 1.114 (ff_cold) | extracted |
-| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.988 to 0.990 mV/fC | | extracted |
-| Rise time 10-90 %, 0.6 pC as 300 uA for 2 ns | 25 ns or less | 11.40 ns | 13.85 ns (ss_hot) | extracted |
-| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.291 (ss_cold) | extracted |
-| ENC estimate, 10 kHz to 100 MHz, bootstrap on | 8000 e rms or less | 2654 e | 2961 e (ss_hot) | extracted |
+| Charge gain with mismatch | 0.85 to 1.15 mV/fC | 0.987 to 0.990 mV/fC | | extracted |
+| Rise time 10-90 %, 0.6 pC as 300 uA for 2 ns | 25 ns or less | 11.46 ns | 13.91 ns (ss_hot) | extracted |
+| Rise time, bootstrap on over off | 0.5 or less | 0.265 | 0.292 (ss_cold) | extracted |
+| ENC estimate, 10 kHz to 100 MHz, bootstrap on | 8000 e rms or less | 2651 e | 2957 e (ss_hot) | extracted |
 | Phase margin, CSA loop, bootstrap on | 50 deg or more | 109 deg | 104 deg (ss_cold) | extracted |
 | Phase margin, CSA loop, bootstrap off | 50 deg or more | 101 deg | 100 deg (ff_cold) | extracted |
 | Phase margin, buffer loop, enabled and disabled | 50 deg or more | 96 deg | 93 deg (ff_cold) | extracted |
-| Test-mode peak error, codes 1 to 15 | within 5 % | 0.29 % | 0.61 % (ff_cold) | extracted, with the RTL |
-| Test-mode peak error with mismatch | within 5 % | 0.01 to 0.57 % | | extracted, with the RTL |
+| Test-mode peak error, codes 1 to 15 | within 5 % | 0.32 % | 0.62 % (ff_cold) | extracted, with the RTL |
+| Test-mode peak error with mismatch | within 5 % | 0.01 to 0.58 % | | extracted, with the RTL |
 | DONE after the rising TEST_EN | 600 to 605 us | 602.25 us | 602.25 us | extracted, with the RTL |
 | Supply power, idle, bootstrap on | 6 mW or less | 2.30 mW | | extracted |
-| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.06 ms | 3.98 ms (ss_hot) | extracted |
-| Model rise error against the transistors | within 15 % | +1.7 % | +4.2 % (ff_cold) | model against extracted |
+| Start-up to OUT within 10 mV of IN | 10 ms or less | 3.07 ms | 3.99 ms (ss_hot) | extracted |
+| Model rise error against the transistors | within 15 % | +1.2 % | +3.7 % (ff_cold) | model against extracted |
 | Sequencer bench, failed checks | 0 | 0 of 144 | | RTL with the model |
 | Sequencer reset test, unknown outputs | 0 | 0 | | RTL in Icarus |
 | Sequencer setup slack, slow and fast, 5 % derate | 0 ns or more | 797.8 ns | | routed sequencer |
@@ -104,15 +106,15 @@ The two stretch rows are met at every corner in the same run.
 
 | Stretch row | Goal | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Rise time 10-90 % | 15 ns or less | 11.40 ns | 13.85 ns (ss_hot) | extracted |
-| ENC estimate | 5000 e rms or less | 2654 e | 2961 e (ss_hot) | extracted |
+| Rise time 10-90 % | 15 ns or less | 11.46 ns | 13.91 ns (ss_hot) | extracted |
+| ENC estimate | 5000 e rms or less | 2651 e | 2957 e (ss_hot) | extracted |
 
 The ENC is an estimate: the output noise of a .noise analysis from 10 kHz to 100 MHz, divided by the charge gain
 measured in the same deck, with no shaper. It includes the thermal noise of the kit's poly resistors (the
 amplifier's nulling resistor and the bias block's resistors), which the combined models used by the benches make
 noisy. `make noise-poly`, outside CI, reruns the noise bench with plain resistors of the same values in their
 place and with those resistors silent: the poly resistors add a few electrons to the ENC
-(doc/records/noise_poly.csv, run before the gain range was added). The ENC at tt fell from 2803 to 2654 e when
+(doc/records/noise_poly.csv, run before the gain range was added). The ENC at tt fell from 2803 to 2654 e (before the macro was drawn) when
 the amplifier gained its second sink leg: with GAIN_LO low the leg is off, but its devices lower the output noise
 density above a few MHz (46.1 against 41.6 nV/rtHz at 31.6 MHz, doc/plots/noise_spectrum.sp at tt on the
 extracted blocks, amplifier before and after, run outside CI), where the amplifier's unity-gain frequency also
@@ -122,21 +124,21 @@ moved from 180 to 188 MHz. The same run holds the design's own rows.
 |---|---|---|---|---|
 | Overshoot of the enabled CSA loop at 0.06 pC | 2 % or less | 0.21 % | 0.34 % (ff_cold) | extracted |
 | One minus the buffer gain at the CSA crossover | 5 % or less | 2.95 % | 3.42 % (ss_hot) | extracted |
-| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 38 mV (ss_hot) | extracted |
-| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.3 us | 18.7 us (ss_hot) | extracted |
+| FAR's move after each change of BUF_EN | 100 mV or less | 36 mV | 40 mV (ss_hot) | extracted |
+| OUT within 10 mV of IN after each change of BUF_EN | 100 us or less | 13.4 us | 18.8 us (ss_hot) | extracted |
 | Return after 0.6 pC to within 10 mV of the baseline | 250 us or less | 104 us | 127 us (ss_hot) | extracted |
 | Charge of code 15 into IN held at VCM, tt only | 0.5723 to 0.6077 pC | 0.589 pC | | extracted |
 | Rise time of the model fitted at the corner | 25 ns or less | 11.59 ns | 13.81 ns (ss_hot) | model |
 | Second 0.6 pC pulse 50 us after the first, gain over the first's | 0.98 to 1.02 | 0.996 | 0.993 (ss_hot) | extracted |
-| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.58 mV | 9.20 mV (ff_cold) | extracted |
+| OUT's largest move within 30 us of a 20 mV step on VDD | 10 mV or less | 8.59 mV | 9.21 mV (ff_cold) | extracted |
 | Quarter range: gain, 0.24 to 2.4 pC | 0.2125 to 0.2875 mV/fC | 0.2483 to 0.2487 mV/fC | 0.2215 (ss_cold), 0.2801 (ff_cold) | extracted |
-| Quarter range: gain with GAIN_LO low over high, 0.6 pC | 3.92 to 4.08 | 3.982 | 3.977 (ff_cold), 3.989 (ss_cold) | extracted |
-| Quarter range: rise time 10-90 %, 2.4 pC as 1.2 mA for 2 ns | 25 ns or less | 10.22 ns | 11.84 ns (ss_hot) | extracted |
+| Quarter range: gain with GAIN_LO low over high, 0.6 pC | 3.92 to 4.08 | 3.981 | 3.976 (ff_cold), 3.988 (ss_cold) | extracted |
+| Quarter range: rise time 10-90 %, 2.4 pC as 1.2 mA for 2 ns | 25 ns or less | 10.24 ns | 11.86 ns (ss_hot) | extracted |
 | Quarter range: phase margin, CSA loop, bootstrap on | 50 deg or more | 107 deg | 72 deg (ss_cold) | extracted |
 | Quarter range: phase margin, CSA loop, bootstrap off | 50 deg or more | 115 deg | 113 deg (ff_cold) | extracted |
 | Quarter range: overshoot at 0.24 and at 2.4 pC | 2 % or less | 0.54, 0.72 % | 0.67, 0.89 % (ff_cold) | extracted |
-| Quarter range: OUT within 10 mV of IN after each change of GAIN_LO | 100 us or less | 0.04 us | 7.0 us (ss_cold) | extracted |
-| Quarter range: model rise error against the transistors, 2.4 pC | within 15 % | +1.5 % | +2.8 % (ff_cold) | model against extracted |
+| Quarter range: OUT within 10 mV of IN after each change of GAIN_LO | 100 us or less | 0.04 us | 7.1 us (ss_cold) | extracted |
+| Quarter range: model rise error against the transistors, 2.4 pC | within 15 % | +1.3 % | +2.7 % (ff_cold) | model against extracted |
 
 The model's gain from 0.01 to 0.7 pC stays within 0.44 % of a straight line (0.982 to 0.987 mV/fC, model with
 its tt fit, `make model-linearity`, doc/records/model_linearity.csv). The transistors were not run over that
@@ -150,7 +152,7 @@ with Cf and Rf: three MIM plates equal to Cf's and three devices equal to Rf on 
 the two gains is a ratio of matched plates. With GAIN_LO low, S is off and Rf2 holds X2 at OUT's DC level. The
 amplifier enables a second output sink in the quarter range, because at full scale there IN jumps by a few
 hundred mV, the output PMOS turns off and OUT would slew on one sink and overshoot (design review, case 29).
-Change GAIN_LO only while the channel is idle. OUT is back within 10 mV of IN within 7 us of a change at every
+Change GAIN_LO only while the channel is idle. OUT is back within 10 mV of IN within 7.2 us of a change at every
 corner.
 
 The range bench drives the pulse bench's detector with 0.24, 0.8 and 2.4 pC (2.4 pC as 1.2 mA for 2 ns),
@@ -161,10 +163,10 @@ through the output 200 and 400 ns after the edge.
 
 | Corner | Gain, 0.24 to 2.4 pC | Ratio of the ranges at 0.6 pC | Rise at 2.4 pC | Overshoot at 0.24, 2.4 pC | Phase margin, on and off | Settle after a change | ENC |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2483 to 0.2487 mV/fC | 3.982 | 10.22 ns | 0.54, 0.72 % | 107, 115 deg | 0.04 us | 4672 e |
-| ss_cold | 0.2215 to 0.2220 mV/fC | 3.989 | 9.26 ns | 0.26, 0.44 % | 72, 129 deg | 7.0 us | 4211 e |
-| ss_hot | 0.2217 to 0.2222 mV/fC | 3.986 | 11.84 ns | 0.42, 0.58 % | 108, 117 deg | 5.1 us | 5861 e |
-| ff_cold | 0.2797 to 0.2801 mV/fC | 3.977 | 8.81 ns | 0.67, 0.89 % | 105, 113 deg | 0.22 us | 3574 e |
+| tt | 0.2483 to 0.2487 mV/fC | 3.981 | 10.24 ns | 0.54, 0.72 % | 107, 115 deg | 0.04 us | 4654 e |
+| ss_cold | 0.2215 to 0.2220 mV/fC | 3.988 | 9.27 ns | 0.27, 0.44 % | 72, 129 deg | 7.1 us | 4195 e |
+| ss_hot | 0.2217 to 0.2222 mV/fC | 3.985 | 11.86 ns | 0.42, 0.58 % | 108, 117 deg | 3.3 us | 5834 e |
+| ff_cold | 0.2797 to 0.2801 mV/fC | 3.976 | 8.82 ns | 0.67, 0.89 % | 105, 113 deg | 0.40 us | 3563 e |
 
 The second sink adds 0.50 mA, so the channel draws 3.21 mW idle with GAIN_LO high (power bench, tt). The test
 mode's code 15 (0.59 pC) gives a quarter of its step in the quarter range. The rate limit below holds in both
@@ -198,7 +200,7 @@ From 50 us on it reads within 1 %, which the row above holds within 2 % at every
 | tt | 0.989 mV/fC | 0.949 | 0.996 |
 | ss_cold | 0.884 mV/fC | 0.982 | 0.998 |
 | ss_hot | 0.884 mV/fC | 0.964 | 0.993 |
-| ff_cold | 1.114 mV/fC | 0.923 | 0.998 |
+| ff_cold | 1.113 mV/fC | 0.923 | 0.998 |
 
 ## Supply rejection
 
@@ -213,10 +215,10 @@ whose junctions lie on IN, is a likely path; no run has separated it.
 
 | Corner | OUT's largest move within 30 us of the step | VDD to OUT, 10 kHz | VDD to OUT, 1 MHz | VDD to VCM, 10 kHz | VDD to VCM, 1 MHz |
 |---|---|---|---|---|---|
-| tt | -8.58 mV | -12.4 dB | -7.3 dB | -23.2 dB | -45.6 dB |
-| ss_cold | -7.97 mV | -12.7 dB | -8.0 dB | -23.7 dB | -46.7 dB |
-| ss_hot | -8.04 mV | -11.8 dB | -7.9 dB | -26.1 dB | -46.5 dB |
-| ff_cold | -9.20 mV | -12.7 dB | -6.8 dB | -20.0 dB | -44.5 dB |
+| tt | -8.59 mV | -12.4 dB | -7.3 dB | -23.2 dB | -45.2 dB |
+| ss_cold | -7.98 mV | -12.6 dB | -8.0 dB | -23.7 dB | -46.3 dB |
+| ss_hot | -8.05 mV | -11.8 dB | -7.9 dB | -26.2 dB | -46.1 dB |
+| ff_cold | -9.21 mV | -12.7 dB | -6.8 dB | -20.0 dB | -44.2 dB |
 
 ## Detector capacitance
 
@@ -285,10 +287,38 @@ parameters and limits of the model are described in model/README.md. It makes no
 
 ## Layout
 
-Every block is drawn by one Magic Tcl script in layout/. Each passes DRC (Magic's full rules and the kit's
+The channel is one drawn macro of 128 x 130 um (0.0166 mm2). layout/aegcsa_channel.tcl places the five drawn
+blocks and joins them with short straight wires, and `make layout` writes its .mag, GDS and LEF (CLASS BLOCK,
+pins and one obstruction a layer). Its configuration, signoff/aegcsa_channel.toml, checks DRC and LVS of the
+whole, the LEF, and the gain at 0.6 pC on one flat extraction at every corner. IN runs as one metal4 bus between
+the two rows of blocks, with VSS on one side and VDD on the other, and every block drops straight onto it; OUT
+is a short metal3 bridge from the feedback's plates to the Miller capacitor, and FAR leaves by an 8 um wide
+metal3 wire. VDD and VSS run as rails that every block taps. rtl/aegcsa_channel.v gives the macro's ports,
+supplies included, for chip-level netlists.
+
+| Edge | Pins (metal) |
+|---|---|
+| West | INJ0 to INJ3 (metal2), IN (metal4), FAR (metal3) |
+| South | IREF, BUF_EN (metal3) |
+| North | OUT, VDD (metal3) |
+| East | VSS (metal3), GAIN_LO (metal2) |
+
+The parasitic capacitance that Magic extracts on IN, read from the flat extraction of the aegcsa_channel
+configuration and compared with the five blocks' own extractions summed (coupling only; the devices' own
+capacitances, such as the MIM plates, junctions and gates, are not in these figures):
+
+| IN to | Flat macro | Blocks alone | Top-level wiring | What it costs |
+|---|---|---|---|---|
+| ground (VSS) | 30.2 fF | 20.2 fF | +10.0 fF | adds to IN's capacitance, which the bootstrap does not remove; with the rest of the wiring it slows the rise at tt from 11.40 to 11.46 ns |
+| OUT | 39.8 fF | 39.7 fF | +0.05 fF | adds to Cf, so Cf was sized with it; the top level's share lowers the gain by 0.005 % |
+| FAR | 10.5 fF | 10.5 fF | +0.07 fF | adds to the buffer's feed-forward capacitance; FAR follows IN, so it draws little charge |
+| INJ0 to INJ3 pins | 0 | 0 | 0 | none: the injected charge is that of the array alone |
+| X2 | 14.4 fF | 14.2 fF | +0.25 fF | adds to Cf with GAIN_LO low (about 0.03 % of gain for the top level's share) |
+| VDD | 2.9 fF | 1.8 fF | +1.1 fF | couples a supply step into IN, 0.06 fC for a 20 mV step |
+
+Every block is also drawn by one Magic Tcl script in layout/ and passes DRC (Magic's full rules and the kit's
 KLayout deck) and LVS in its own signoff configuration, with one row on that block alone at the four corners.
-The CI run gives SIGNOFF PASS for all five. The channel's top is still a SPICE netlist, so the blocks are not yet
-joined into one macro and no LEF is written.
+The CI run gives SIGNOFF PASS for all six configurations.
 
 | Block | Area | Own row | tt | Worst (corner) |
 |---|---|---|---|---|
@@ -315,6 +345,7 @@ extracted charge: 21.8 fF x VDD, and 0.589 pC for code 15 at 1.8 V (inject bench
 12288 um2. The sequencer's reference implementation is 60 x 60 um on sky130_fd_sc_hd
 (flow/).
 
+![aegcsa_channel](aegcsa_channel_layout.png)
 ![aegcsa_amp](aegcsa_amp_layout.png)
 ![aegcsa_buffer](aegcsa_buffer_layout.png)
 ![aegcsa_feedback](aegcsa_feedback_layout.png)

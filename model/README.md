@@ -88,23 +88,24 @@ parameter. Any failed simulation or fit ends it with a non-zero exit. The row mo
 the specification's 15 %, and the project's row model_rise holds the model's own rise to 25 ns, so a slip in a
 block that moves the fitted parameters also fails a model figure.
 
-Results of the model bench in the full sign-off run (`make signoff`, as CI runs it), with every block extracted:
+Results of the model bench in the full sign-off run (`make signoff`, as CI runs it). The block runs take each
+block's own extraction, and the transistor pulse is one flat extraction of the drawn macro:
 
 | Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
 |---|---|---|---|---|---|
-| tt | 11.40 ns | 11.59 ns | +1.7 % | 0.989 mV/fC | 0.987 mV/fC |
-| ss_cold | 10.80 ns | 10.69 ns | -1.0 % | 0.884 mV/fC | 0.884 mV/fC |
-| ss_hot | 13.85 ns | 13.81 ns | -0.3 % | 0.884 mV/fC | 0.882 mV/fC |
-| ff_cold | 9.09 ns | 9.48 ns | +4.2 % | 1.114 mV/fC | 1.111 mV/fC |
+| tt | 11.46 ns | 11.59 ns | +1.2 % | 0.989 mV/fC | 0.987 mV/fC |
+| ss_cold | 10.85 ns | 10.69 ns | -1.4 % | 0.884 mV/fC | 0.884 mV/fC |
+| ss_hot | 13.91 ns | 13.81 ns | -0.7 % | 0.884 mV/fC | 0.882 mV/fC |
+| ff_cold | 9.14 ns | 9.48 ns | +3.7 % | 1.113 mV/fC | 1.111 mV/fC |
 
 The same runs in the quarter range, 2.4 pC:
 
 | Corner | Transistor rise | Model rise | Rise error | Transistor gain | Model gain |
 |---|---|---|---|---|---|
-| tt | 10.22 ns | 10.37 ns | +1.5 % | 0.2487 mV/fC | 0.2471 mV/fC |
-| ss_cold | 9.26 ns | 9.49 ns | +2.5 % | 0.2220 mV/fC | 0.2213 mV/fC |
-| ss_hot | 11.84 ns | 12.06 ns | +1.9 % | 0.2222 mV/fC | 0.2213 mV/fC |
-| ff_cold | 8.81 ns | 9.06 ns | +2.8 % | 0.2799 mV/fC | 0.2782 mV/fC |
+| tt | 10.24 ns | 10.37 ns | +1.3 % | 0.2487 mV/fC | 0.2471 mV/fC |
+| ss_cold | 9.27 ns | 9.49 ns | +2.3 % | 0.2220 mV/fC | 0.2213 mV/fC |
+| ss_hot | 11.86 ns | 12.06 ns | +1.7 % | 0.2222 mV/fC | 0.2213 mV/fC |
+| ff_cold | 8.82 ns | 9.06 ns | +2.7 % | 0.2798 mV/fC | 0.2782 mV/fC |
 
 ## Records
 
