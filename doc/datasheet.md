@@ -224,13 +224,13 @@ whose junctions lie on IN, is a likely path; no run has separated it.
 
 The rise grows with the detector capacitance much more slowly with the bootstrap on, and the gain falls as
 100/(100 + Cdet) of the charge reaches Cf. Transistor points at 1, 10 and 30 pF lie beside the model's curves
-(tt, `make model-cdet`, doc/records/model_cdet.csv, every block extracted).
+(tt, `make model-cdet`, doc/records/model_cdet.csv, the drawn macro as one flat extraction).
 
 | Detector | Rise, on | Rise, off | Gain, on | Source |
 |---|---|---|---|---|
-| 1 pF | 6.95 ns | 11.31 ns | 1.074 mV/fC | extracted |
-| 10 pF | 11.40 ns | 43.10 ns | 0.989 mV/fC | extracted |
-| 30 pF | 22.43 ns | 95.33 ns | 0.834 mV/fC | extracted |
+| 1 pF | 7.01 ns | 11.38 ns | 1.074 mV/fC | extracted |
+| 10 pF | 11.46 ns | 43.17 ns | 0.989 mV/fC | extracted |
+| 30 pF | 22.47 ns | 95.40 ns | 0.833 mV/fC | extracted |
 
 With the bootstrap on, the rise stays below 25 ns up to 30 pF, but above about 27 pF the gain at tt falls
 below 0.85 mV/fC (model, 0.867 mV/fC at 25 pF and 0.833 at 30 pF).
@@ -245,14 +245,14 @@ move. Keep FAR's stray well below 1 pF where the peak is read as the charge.
 
 | Stray at FAR | Rise 10-90 % | Overshoot |
 |---|---|---|
-| none | 11.4 ns | 0.3 % |
-| 2 pF | 11.7 ns | 3.0 % |
-| 5 pF | 14.2 ns | 8.4 % |
-| 10 pF | 17.4 ns | 12.5 % |
-| 20 pF | 21.7 ns | 14.7 % |
+| none | 11.5 ns | 0.3 % |
+| 2 pF | 11.8 ns | 3.0 % |
+| 5 pF | 14.2 ns | 8.3 % |
+| 10 pF | 17.5 ns | 12.4 % |
+| 20 pF | 21.8 ns | 14.7 % |
 
-These figures are from doc/plots/far_stray.sp at tt, run by `make datasheet-plots` with every block extracted
-(doc/records/far_stray.md).
+These figures are from doc/plots/far_stray.sp at tt, run by `make datasheet-plots` on the drawn macro as one
+flat extraction (doc/records/far_stray.md).
 
 ## Test mode
 
@@ -354,8 +354,9 @@ extracted charge: 21.8 fF x VDD, and 0.589 pC for code 15 at 1.8 V (inject bench
 
 ## Curves
 
-Each curve is at tt with every block extracted (capacitance only) and joined by the hand-written top, made by
-`make datasheet-plots`.
+Each curve is at tt, made by `make datasheet-plots` on the drawn macro as one flat extraction (capacitance only).
+The loop gains come from the loop bench, which breaks both loops inside the channel and so joins the five blocks'
+own extractions as the hand-written top does.
 
 ![Pulse response at 0.06, 0.2 and 0.6 pC, bootstrap on and off, and at 0.24, 0.8 and 2.4 pC in the quarter range](datasheet_pulse.png)
 

@@ -115,9 +115,9 @@ through model/records.toml:
 - doc/records/model_linearity.csv (`make model-linearity`): the gain from 0.01 to 0.7 pC with a 10 pF
   detector. It runs from 0.982 to 0.987 mV/fC, within 0.44 % of a straight line.
 - doc/records/model_cdet.csv (`make model-cdet`): rise and gain against a detector of 1 to 30 pF, bootstrap
-  on and off, with the extracted transistors at 1, 10 and 30 pF beside them. The model rises 0.4 to 3.3 %
-  slower than the transistors at those points, 7.19 against 6.95 ns at 1 pF and 22.9 against 22.4 ns at 30 pF
-  with the bootstrap on.
+  on and off, with the extracted transistors at 1, 10 and 30 pF beside them. The model's rise lies within -0.2 to
+  +2.5 % of the transistors' at those points, 7.19 against 7.01 ns at 1 pF and 22.9 against 22.5 ns at 30 pF
+  with the bootstrap on; the transistor points are the drawn macro as one flat extraction.
 
 Both records were written with the defaults above, and both run with GAIN_LO low.
 
