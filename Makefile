@@ -39,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # generated device cells land beside the top cell
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null

@@ -4,24 +4,10 @@ drc off
 load aegcsa_bias -force
 catch {cellname delete (UNNAMED)}
 
+source [file join [file dirname [info script]] procs.tcl]
+
 # vcm capacitor CVCM, side of the square plate in um, the same as W and L in the schematic
 set vcm_cap_side 44
-
-proc paint_um {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc device {generator args} {
-    box 0 0 0 0
-    set parameters [sky130::${generator}_defaults]
-    foreach {key value} $args { dict set parameters $key $value }
-    magic::gencell sky130::$generator scratch {*}$parameters
-    set cell [instance list celldef scratch]
-    select cell scratch
-    delete
-    return $cell
-}
 
 proc place {cell name x y {orientation 0} {shift 0}} {
     box 0 0 0 0
@@ -29,33 +15,6 @@ proc place {cell name x y {orientation 0} {shift 0}} {
     getcell $cell $orientation child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
-}
-
-proc via1 {x y} {
-    paint_um m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_um m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    paint_um via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    paint_um m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    paint_um m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    paint_um via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    paint_um m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    paint_um m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    paint_um via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# tap strip contacted to metal1 along its whole length
-proc tap {diffusion contact x1 y1 x2 y2} {
-    paint_um $diffusion $x1 $y1 $x2 $y2
-    paint_um li [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    paint_um m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    paint_um $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    paint_um mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
 proc hwire {layer x1 x2 y half} {

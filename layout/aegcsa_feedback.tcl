@@ -4,46 +4,16 @@ drc off
 load aegcsa_feedback -force
 catch {cellname delete (UNNAMED)}
 
+source [file join [file dirname [info script]] procs.tcl]
+
 # side of each of the four square plates in um, equal to W and L of CF and CF2A..C in the schematic
 set mim_side 20.62
-
-proc paint_um {layer x1 y1 x2 y2} {
-    set left [format %.3f [expr {min($x1, $x2)}]]
-    set right [format %.3f [expr {max($x1, $x2)}]]
-    set bottom [format %.3f [expr {min($y1, $y2)}]]
-    set top [format %.3f [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc device {generator args} {
-    box 0 0 0 0
-    set parameters [sky130::${generator}_defaults]
-    foreach {key value} $args { dict set parameters $key $value }
-    magic::gencell sky130::$generator scratch {*}$parameters
-    set cell [instance list celldef scratch]
-    select cell scratch
-    delete
-    return $cell
-}
 
 proc place {cell name x y {orientation 0}} {
     box 0 0 0 0
     getcell $cell $orientation child 0 0 parent [format %.3f $x]um [format %.3f $y]um
     identify $name
     select clear
-}
-
-proc via1 {x y} {
-    paint_um m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_um m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    paint_um via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    paint_um m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    paint_um m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    paint_um via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # via stack from metal lower to metal upper, a 0.7 um pad on each metal
@@ -62,15 +32,6 @@ proc tie {x y} {
     paint_um viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     paint_um m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     via1 $x $y
-}
-
-# tap strip, contacted to metal1 along its whole length
-proc tap {diffusion contact x1 y1 x2 y2} {
-    paint_um $diffusion $x1 $y1 $x2 $y2
-    paint_um li [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    paint_um m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    paint_um $contact [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    paint_um mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {

@@ -6,7 +6,6 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 VIEW = ROOT / "rtl" / "aegcsa_channel.v"
 NETLIST = ROOT / "spice" / "aegcsa_channel.spice"
 
@@ -52,9 +51,19 @@ def test_view_matches_the_netlist():
     assert differences(VIEW.read_text(), NETLIST.read_text()) == []
 
 
-@pytest.mark.parametrize("case", ["channel_view_renamed.v", "channel_view_short.v", "channel_view_swapped.v"])
-def test_a_port_that_differs_is_found(case):
-    assert differences((CASES / case).read_text(), NETLIST.read_text())
+# the view with one port renamed, one left out, and two swapped
+MUTATIONS = [
+    ("    input  wire INJ2,\n", "    input  wire INJ_2,\n"),
+    ("    input  wire INJ3,\n    input  wire GAIN_LO\n", "    input  wire INJ3\n"),
+    ("    inout  wire IN,\n    output wire OUT,\n", "    output wire OUT,\n    inout  wire IN,\n"),
+]
+
+
+@pytest.mark.parametrize("old, new", MUTATIONS)
+def test_a_port_that_differs_is_found(old, new):
+    view = VIEW.read_text()
+    assert old in view
+    assert differences(view.replace(old, new), NETLIST.read_text())
 
 
 def test_a_view_without_the_module_fails():

@@ -267,7 +267,7 @@ corner.
 | tb/ | the sequencer's self-checking bench (Verilator, and d_cosim around the model) and reset test (Icarus) |
 | model/ | the Verilog-A channel, its default parameters, the model bench and its block decks |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC and script |
-| layout/ | one Magic Tcl script a drawn block, and aegcsa_channel, the macro that places them |
+| layout/ | one Magic Tcl script a drawn block, aegcsa_channel, the macro that places them, and procs.tcl, the drawing procedures that the block scripts share |
 | signoff/ | configurations of the channel and of each drawn block, the copy of the locked limits, and the open items |
 | crossings/ | configurations and corners of the crossing runs, and the script that reports them |
 | doc/ | datasheet, design review, crossings, design notes, records, plots and the scripts that make them |
