@@ -2,15 +2,20 @@ module aegcsa_sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       test_en,
+  input  logic       pd_rst_in,
   output logic [3:0] inj,
-  output logic       done
+  output logic       done,
+  output logic       pd_rst
 );
 
   localparam logic [4:0] PHASE_LAST = 5'd19;
   localparam logic [3:0] CODE_LAST  = 4'd15;
+  localparam logic [4:0] RESET_FIRST = 5'd10;
+  localparam logic [4:0] RESET_LAST  = 5'd17;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     STATE_IDLE,
+    STATE_ARM,
     STATE_HIGH,
     STATE_LOW,
     STATE_DONE
@@ -21,6 +26,7 @@ module aegcsa_sequencer (
   state_t     state;
   logic [4:0] phase;
   logic [3:0] code;
+  logic       pd_rst_q;
 
   // test_en synchroniser, both edges
   always_ff @(posedge clk or negedge rst_n) begin
@@ -42,15 +48,23 @@ module aegcsa_sequencer (
       code  <= '0;
       inj   <= '0;
       done  <= 1'b0;
+      pd_rst_q <= 1'b1;
     end else if (!test_en_sync) begin
       state <= STATE_IDLE;
       phase <= '0;
       code  <= '0;
       inj   <= '0;
       done  <= 1'b0;
+      pd_rst_q <= 1'b1;
     end else begin
       case (state)
+        // the detector stays reset for the first cycle of test mode and is armed one cycle before code 1
         STATE_IDLE: begin
+          state <= STATE_ARM;
+          pd_rst_q <= 1'b0;
+        end
+
+        STATE_ARM: begin
           state <= STATE_HIGH;
           phase <= '0;
           code  <= 4'd1;
@@ -67,7 +81,9 @@ module aegcsa_sequencer (
           end
         end
 
+        // reset in cycles 31 to 38 of each code, armed again one cycle before the next rising inj
         STATE_LOW: begin
+          pd_rst_q <= phase >= RESET_FIRST && phase <= RESET_LAST;
           if (phase != PHASE_LAST) begin
             phase <= phase + 5'd1;
           end else if (code == CODE_LAST) begin
@@ -84,8 +100,15 @@ module aegcsa_sequencer (
 
         STATE_DONE: begin
         end
+
+        default: begin
+          state <= STATE_IDLE;
+        end
       endcase
     end
   end
+
+  // outside test mode the detector's reset passes straight through, so it works with no clock
+  assign pd_rst = test_en_sync ? pd_rst_q : pd_rst_in;
 
 endmodule

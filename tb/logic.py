@@ -33,6 +33,10 @@ HIGH_CYCLES = 20
 CODE_CYCLES = 40
 CODES = 15
 SEQUENCE_CYCLES = CODE_CYCLES * CODES
+RESET_FIRST = 31
+RESET_LAST = 38
+ARM_CYCLES = 1
+PASS_DELAY = 20e-9
 RUN_END = 632e-6
 EDGE_WINDOW = 20e-9
 BASELINE_LEAD = 100e-9
@@ -92,13 +96,13 @@ def read_checks(path):
 
 # icarus reset test
 
-SAMPLE_LINE = re.compile(r"sample (\w+) cycle (-?\d+) inj ([01xz]{4}) done ([01xz])", re.IGNORECASE)
+SAMPLE_LINE = re.compile(r"sample (\w+) cycle (-?\d+) inj ([01xz]{4}) done ([01xz]) pd_rst ([01xz])", re.IGNORECASE)
 SAMPLE_END = re.compile(r"reset test end samples (\d+)")
 SAMPLE_PHASES = ("reset", "low", "high")
 
 
 def read_reset(path):
-    """Count of INJ and DONE bits that read x or z over the samples of the reset test."""
+    """Count of INJ, DONE and PD_RST bits that read x or z over the samples of the reset test."""
     samples, unknown, end = [], 0, None
     for number, line in enumerate(read_log(path), 1):
         line = line.strip()
@@ -107,7 +111,7 @@ def read_reset(path):
             if not match:
                 raise LogicError(f"{path}:{number}: garbled sample {line[:60]!r}")
             samples.append(match.group(1))
-            unknown += sum(bit in "xXzZ" for bit in match.group(3) + match.group(4))
+            unknown += sum(bit in "xXzZ" for bit in match.group(3) + match.group(4) + match.group(5))
         elif line.startswith("reset test end"):
             match = SAMPLE_END.fullmatch(line)
             if not match:
@@ -158,7 +162,8 @@ def lowest(time, values, start, stop):
 
 def analog_checks(table):
     """INJ edges, OUT steps and DONE of the co-simulated run, checked against the clock edges."""
-    needed = ["time", "v(clk_pin)", "v(test_pin)", "v(done)", "v(out)"] + [f"v(inj{bit})" for bit in range(4)]
+    needed = ["time", "v(clk_pin)", "v(test_pin)", "v(done)", "v(out)", "v(pd_rst_pin)", "v(pd_rst)"] + \
+        [f"v(inj{bit})" for bit in range(4)]
     missing = [name for name in needed if name not in table]
     if missing:
         raise LogicError(f"no column {', '.join(missing)}")
@@ -174,7 +179,8 @@ def analog_checks(table):
     if len(test_en) != 2 or not test_en[0][1] or test_en[1][1]:
         raise LogicError(f"TEST_EN must rise once and fall once, it crosses {len(test_en)} times")
     test_rise, test_fall = test_en[0][0], test_en[1][0]
-    start = bisect.bisect_right(clock, test_rise) + 2
+    # the synchroniser takes two edges and the detector's arming cycle one more
+    start = bisect.bisect_right(clock, test_rise) + 2 + ARM_CYCLES
     clear = bisect.bisect_right(clock, test_fall) + 2
     if clear >= len(clock) or start + SEQUENCE_CYCLES >= clear:
         raise LogicError(f"{len(clock)} clock edges do not cover the sequence and the fall of TEST_EN")
@@ -220,6 +226,8 @@ def analog_checks(table):
         checks.append(Check(name, edge, len(near) == 1 and count == 1,
                             f"DONE {'rose' if rising else 'fell'} at {seen} us, expected {clock[edge] * 1e6:.4f} us"))
 
+    checks += reset_checks(time, table, clock, start, level)
+
     # each code's step, from OUT just before the first rising INJ edge that sets it
     out = table["v(out)"]
     rises = sorted(when for edges in bit_edges for when, up in edges if up)
@@ -241,6 +249,39 @@ def analog_checks(table):
             passed = abs(error) <= STEP_TOLERANCE_PCT
             detail = f"step {steps[code] * 1e3:.2f} mV, {error:+.2f} % against code/15 of code 15"
         checks.append(Check(f"cosim_code_{code:02d}_step", edge, passed, detail))
+    return checks
+
+
+def reset_checks(time, table, clock, start, level):
+    """PD_RST: PD_RST_IN passed through before test mode, high for the first cycle of test mode,
+    then high in cycles 31 to 38 of each code, each edge on its clock edge."""
+    edges = crossings(time, table["v(pd_rst)"], level)
+    pin = crossings(time, table["v(pd_rst_pin)"], level)
+    checks = []
+
+    # before test mode PD_RST follows its pin with no clock edge needed
+    before = [(when, up) for when, up in pin if when < clock[start - 2 - ARM_CYCLES]]
+    followed = [any(up == rising and when <= seen <= when + PASS_DELAY for seen, up in edges) for when, rising in before]
+    checks.append(Check("cosim_pd_rst_pass", 0, len(before) == 2 and all(followed),
+                        f"{len(before)} pin edges before test mode, {sum(followed)} followed within "
+                        f"{PASS_DELAY * 1e9:.0f} ns"))
+
+    def moved(edge, rising):
+        return sum(up == rising and clock[edge] <= when <= clock[edge] + EDGE_WINDOW for when, up in edges)
+
+    arm = start - 1 - ARM_CYCLES
+    checks.append(Check("cosim_pd_rst_arm", arm, moved(arm, True) == 1 and moved(start - 1, False) == 1,
+                        f"{moved(arm, True)} rising edges at cycle {arm} and {moved(start - 1, False)} falling "
+                        f"at cycle {start - 1}, expected one each"))
+    for code in range(1, CODES + 1):
+        first = start + (code - 1) * CODE_CYCLES + RESET_FIRST
+        last = start + (code - 1) * CODE_CYCLES + RESET_LAST + 1
+        checks.append(Check(f"cosim_code_{code:02d}_pd_rst", first, moved(first, True) == 1 and moved(last, False) == 1,
+                            f"{moved(first, True)} rising edges at cycle {first} and {moved(last, False)} falling "
+                            f"at cycle {last}, expected one each"))
+    expected = 2 * (len(before) // 2 + 1 + CODES)
+    checks.append(Check("cosim_pd_rst_edge_count", len(clock) - 1, len(edges) == expected,
+                        f"{len(edges)} PD_RST edges, expected {expected}"))
     return checks
 
 

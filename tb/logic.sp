@@ -9,15 +9,16 @@ vdd VDD 0 {vdd}
 vclk CLK_PIN 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 vrst RST_PIN 0 pwl(0 0 2.2u 0 2.205u {vdd})
 vtest TEST_PIN 0 pwl(0 0 10.25u 0 10.255u {vdd} 625.3u {vdd} 625.305u 0)
-atester [TEST_PIN RST_PIN CLK_PIN] [test_en_d rst_n_d clk_d] tester_in
+vpdrst PD_RST_PIN 0 pwl(0 0 4.2u 0 4.205u {vdd} 6.7u {vdd} 6.705u 0)
+atester [PD_RST_PIN TEST_PIN RST_PIN CLK_PIN] [pd_rst_in_d test_en_d rst_n_d clk_d] tester_in
 .model tester_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * sequencer, vectors msb first, model line written by make with the library's path
-asequencer [test_en_d rst_n_d clk_d] [done_d inj3_d inj2_d inj1_d inj0_d] sequencer
+asequencer [pd_rst_in_d test_en_d rst_n_d clk_d] [pd_rst_d done_d inj3_d inj2_d inj1_d inj0_d] sequencer
 .include build/cosim/aegcsa_sequencer_model.spice
 
 * sequencer outputs with 3 ns edges through 1 kOhm
-adrive [done_d inj3_d inj2_d inj1_d inj0_d] [DONE INJD3 INJD2 INJD1 INJD0] driver
+adrive [pd_rst_d done_d inj3_d inj2_d inj1_d inj0_d] [PD_RST DONE INJD3 INJD2 INJD1 INJD0] driver
 .model driver dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=3n t_fall=3n
 rinj0 INJD0 INJ0 1k
 rinj1 INJD1 INJ1 1k
@@ -39,9 +40,9 @@ ccouple F FAR 100p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_pin) v(test_pin) v(inj0) v(inj1) v(inj2) v(inj3) v(done) v(out)
+save v(clk_pin) v(test_pin) v(inj0) v(inj1) v(inj2) v(inj3) v(done) v(out) v(pd_rst_pin) v(pd_rst)
 tran 20n 632u
-wrdata logic_analog.txt v(clk_pin) v(test_pin) v(inj0) v(inj1) v(inj2) v(inj3) v(done) v(out)
+wrdata logic_analog.txt v(clk_pin) v(test_pin) v(inj0) v(inj1) v(inj2) v(inj3) v(done) v(out) v(pd_rst_pin) v(pd_rst)
 .endc
 
 .end

@@ -42,12 +42,12 @@ def test_cycle_log_without_checks_fails(tmp_path):
 # reset test log
 
 def test_reset_log_counts_unknown_bits():
-    assert logic.read_reset(CASES / "logic_reset.log") == 3
+    assert logic.read_reset(CASES / "logic_reset.log") == 4
     assert logic.read_reset(CASES / "logic_reset_clean.log") == 0
 
 
 @pytest.mark.parametrize("name", ["logic_reset_stopped.log", "logic_reset_garbled.log", "logic_reset_no_high.log",
-                                  "logic_reset_missing.log"])
+                                  "logic_reset_missing.log", "logic_reset_no_pd_rst.log"])
 def test_bad_reset_logs_fail(name):
     with pytest.raises(LogicError):
         logic.read_reset(CASES / name)
@@ -67,14 +67,20 @@ def clock(t):
 
 
 def write_run(path, half=20, codes=None, gains=None, sign=1, done_late=0, swap=False, glitch=None, stop=632e-6,
-              drop=None):
-    """A run as the deck writes it: 1 MHz clock, TEST_EN up at 10.25 us and down at 625.3 us, each
-    output 1.1 ns after its clock edge with 3 ns edges, and OUT stepping down by 40 mV a code."""
+              drop=None, reset_shift=0, pass_through=True, arm=True):
+    """A run as the deck writes it: 1 MHz clock, PD_RST_IN high from 4.2 to 6.7 us, TEST_EN up at
+    10.25 us and down at 625.3 us, each output 1.1 ns after its clock edge with 3 ns edges, and OUT
+    stepping down by 40 mV a code."""
     codes = codes or {}
     gains = gains or {}
     edge = lambda index: 0.5e-6 + index * 1e-6 + 2.5e-9
-    start = 12
-    events = []  # (time, bit or "done", rising)
+    start = 13
+    events = []  # (time, bit, "done", "pd_rst" or "pin", rising)
+    events += [(4.2e-6, "pin", True), (6.7e-6, "pin", False)]
+    if pass_through:
+        events += [(4.2e-6 + 2.2e-9, "pd_rst", True), (6.7e-6 + 2.2e-9, "pd_rst", False)]
+    if arm:
+        events += [(edge(start - 2) + 1.1e-9, "pd_rst", True), (edge(start - 1) + 1.1e-9, "pd_rst", False)]
     steps = []  # (time of rise, time of fall, amplitude)
     for code in range(1, 16):
         high, low = edge(start + (code - 1) * 2 * half) + 1.1e-9, edge(start + (code - 1) * 2 * half + half) + 1.1e-9
@@ -84,12 +90,14 @@ def write_run(path, half=20, codes=None, gains=None, sign=1, done_late=0, swap=F
                 wired = {0: 1, 1: 0}.get(bit, bit) if swap else bit
                 events += [(high, wired, True), (low, wired, False)]
         steps.append((high, low, sign * 0.04 * code * gains.get(code, 1)))
+        first = start + (code - 1) * 2 * half + 31 + reset_shift
+        events += [(edge(first) + 1.1e-9, "pd_rst", True), (edge(first + 8) + 1.1e-9, "pd_rst", False)]
     events += [(edge(start + 30 * half + done_late) + 1.1e-9, "done", True), (edge(627) + 1.1e-9, "done", False)]
     if glitch:
         events += [(glitch, 0, True), (glitch + 200e-9, 0, False)]
 
     timeline = {name: sorted((when, rising) for when, which, rising in events if which == name)
-                for name in (0, 1, 2, 3, "done")}
+                for name in (0, 1, 2, 3, "done", "pd_rst", "pin")}
 
     def pin(name, t):
         changes = timeline[name]
@@ -116,14 +124,16 @@ def write_run(path, half=20, codes=None, gains=None, sign=1, done_late=0, swap=F
         times |= {when, when + 3e-9}
     for rise, fall, _ in steps:
         times |= {rise + step * 1e-9 for step in range(0, 60, 2)} | {fall + step * 1e-9 for step in range(0, 60, 2)}
-    times |= {10.25e-6, 10.255e-6, 625.3e-6, 625.305e-6}
+    times |= {10.25e-6, 10.255e-6, 625.3e-6, 625.305e-6, 4.2e-6, 4.203e-6, 6.7e-6, 6.703e-6}
     times = sorted(t for t in times if t <= stop)
 
-    names = ["time", "v(clk_pin)", "v(test_pin)", "v(inj0)", "v(inj1)", "v(inj2)", "v(inj3)", "v(done)", "v(out)"]
+    names = ["time", "v(clk_pin)", "v(test_pin)", "v(inj0)", "v(inj1)", "v(inj2)", "v(inj3)", "v(done)", "v(out)",
+             "v(pd_rst_pin)", "v(pd_rst)"]
     rows = []
     for t in times:
         test_pin = VDD * (ramp(t, 10.25e-6, 5e-9) - ramp(t, 625.3e-6, 5e-9))
-        rows.append([t, clock(t), test_pin] + [pin(bit, t) for bit in range(4)] + [pin("done", t), out(t)])
+        rows.append([t, clock(t), test_pin] + [pin(bit, t) for bit in range(4)] +
+                    [pin("done", t), out(t), pin("pin", t), pin("pd_rst", t)])
     if drop:
         index = names.index(drop)
         names.pop(index)
@@ -140,22 +150,24 @@ def failures(path):
 def test_clean_run_passes_every_check(tmp_path):
     write_run(tmp_path)
     checks = logic.analog_checks(logic.read_table(tmp_path / logic.TABLE))
-    assert len(checks) == 49
+    assert len(checks) == 67
     assert [check for check in checks if not check.passed] == []
     cycles = {check.name: check.cycle for check in checks}
-    assert cycles["cosim_code_01_rise"] == 12
-    assert cycles["cosim_code_15_fall"] == 12 + 14 * 40 + 20
-    assert cycles["cosim_done_rise"] == 612
+    assert cycles["cosim_code_01_rise"] == 13
+    assert cycles["cosim_code_15_fall"] == 13 + 14 * 40 + 20
+    assert cycles["cosim_done_rise"] == 613
+    assert cycles["cosim_pd_rst_arm"] == 11
+    assert cycles["cosim_code_01_pd_rst"] == 13 + 31
     assert cycles["cosim_done_clear"] == 627
 
 
 def test_halves_one_cycle_short_fail_at_their_cycles(tmp_path):
     write_run(tmp_path, half=19)
     failed = failures(tmp_path)
-    assert failed["cosim_code_01_fall"].cycle == 32
+    assert failed["cosim_code_01_fall"].cycle == 33
     assert "cosim_code_01_rise" not in failed
-    assert failed["cosim_code_02_rise"].cycle == 52
-    assert failed["cosim_done_rise"].cycle == 612
+    assert failed["cosim_code_02_rise"].cycle == 53
+    assert failed["cosim_done_rise"].cycle == 613
     assert not [name for name in failed if name.endswith("_step")]
 
 
@@ -232,7 +244,7 @@ def test_figures_of_the_three_logs(tmp_path):
     write_run(tmp_path, gains={3: 1.1})
     failed, values = logic.figures(tmp_path)
     assert [check.name for check in failed] == ["full_code_01_fall", "full_done_latency", "cosim_code_03_step"]
-    assert dict(values) == {"failures": 3, "checks": 55, "x_outputs": 3, "cycle_checks": 6, "cosim_checks": 49}
+    assert dict(values) == {"failures": 3, "checks": 73, "x_outputs": 4, "cycle_checks": 6, "cosim_checks": 67}
 
 
 def test_figures_need_every_log(tmp_path):
@@ -247,3 +259,20 @@ def test_command_fails_when_nothing_is_built(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "CYCLE_BENCH", tmp_path / "missing")
     assert logic.main(["logic.py"]) == 1
     assert "not built" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_reset_window_one_cycle_off_fails(tmp_path, shift):
+    write_run(tmp_path, reset_shift=shift)
+    failed = failures(tmp_path)
+    assert set(failed) == {f"cosim_code_{code:02d}_pd_rst" for code in range(1, 16)}
+
+
+def test_reset_pin_not_passed_fails(tmp_path):
+    write_run(tmp_path, pass_through=False)
+    assert set(failures(tmp_path)) == {"cosim_pd_rst_pass", "cosim_pd_rst_edge_count"}
+
+
+def test_missing_arming_fails(tmp_path):
+    write_run(tmp_path, arm=False)
+    assert set(failures(tmp_path)) == {"cosim_pd_rst_arm", "cosim_pd_rst_edge_count"}
