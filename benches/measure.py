@@ -479,7 +479,79 @@ def supply(folder, step_time=10e-6, span=30e-6):
     return figures
 
 
-BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range}
+# the next stage on the frontend
+
+def peak(folder, charge_time=10e-6, held_after=3e-6, hold=20e-6, reset_time=34e-6, limit=2e-3):
+    """PEAK's held step over SHAPED's step, the droop over the hold and the time back to the
+    reset level once PD_RST rises, where the reset level is PEAK's level at the end of the run."""
+    figures, droops, resets = [], [], []
+    for name in ("peak_0p06", "peak_0p2", "peak_0p6", "peak_code15"):
+        table = read_table(folder / f"{name}.txt")
+        time, shaped, held = table["time"], table["v(shaped)"], table["v(peak)"]
+        base = value_at(time, shaped, charge_time - 0.1e-6)
+        _, pulse = window(time, shaped, charge_time, charge_time + held_after)
+        step = base - min(pulse)
+        if step <= 0:
+            raise MeasureError(f"{name}: SHAPED never falls below its baseline")
+        reset_level = value_at(time, held, charge_time - 0.1e-6)
+        level = value_at(time, held, charge_time + held_after)
+        figures.append(("peak_ratio", (reset_level - level) / step))
+        droops.append(value_at(time, held, charge_time + held_after + hold) - level)
+        final = held[-1]
+        offset = [abs(value - final) for value in held]
+        resets.append(settle_time(time, offset, limit, reset_time, time[-1]))
+    figures.append(("droop_mv", 1000 * max(droops, key=abs)))
+    figures.append(("droop_abs_mv", 1000 * max(abs(droop) for droop in droops)))
+    figures.append(("reset_us", 1e6 * max(resets)))
+    return figures
+
+
+def fronttest(folder, threshold_share=0.5, read_after=10e-6, late_after=29e-6):
+    """Each code's held step at PEAK from its reset level just before the rising INJ edge, against
+    code/15 of code 15's; also how far PEAK moved between the reading and the next reset."""
+    table = read_table(folder / "fronttest.txt")
+    time, held = table["time"], table["v(peak)"]
+    level = threshold_share * max(table["v(test_pin)"])
+    test_rise = crossing(time, table["v(test_pin)"], level, 0, time[-1], falling=False)
+    first_edge = crossing(time, table["v(inj0)"], level, test_rise, time[-1], falling=False)
+    steps, moves = {}, []
+    for code in range(1, 16):
+        edge = first_edge + (code - 1) * 40e-6
+        if value_at(time, table["v(pdrst)"], edge - 0.1e-6) > level:
+            raise MeasureError(f"code {code}: the detector is still reset at its rising INJ edge")
+        reading = value_at(time, held, edge + read_after)
+        steps[code] = value_at(time, held, edge - 0.1e-6) - reading
+        moves.append(value_at(time, held, edge + late_after) - reading)
+    errors = code_errors(steps)
+    figures = [("peak_error_pct", errors[code]) for code in range(1, 16)]
+    figures += [("code15_step_mv", 1000 * steps[15]), ("hold_move_mv", 1000 * max(moves, key=abs))]
+    return figures
+
+
+def frontpower(folder):
+    table = read_table(folder / "power.txt")
+    supply = [-v * i for v, i in zip(table["v(vdd)"], table["i(vdd)"])]
+    current = [-i for i in table["i(vdd)"]]
+    return [("supply_ma", average(table["time"], current, 10e-6, 20e-6) * 1e3),
+            ("supply_mw", average(table["time"], supply, 10e-6, 20e-6) * 1e3)]
+
+
+def frontstartup(folder, shaped_limit=10e-3, peak_limit=2e-3):
+    """Time from the supply ramp until SHAPED stays within 10 mV of its last level and PEAK, held in
+    reset, within 2 mV of its own."""
+    table = read_table(folder / "startup.txt")
+    time, shaped, held = table["time"], table["v(shaped)"], table["v(peak)"]
+    for name, values, limit in (("SHAPED", shaped, shaped_limit), ("PEAK", held, peak_limit)):
+        if abs(values[-1] - value_at(time, values, time[-1] - 0.5e-3)) > limit / 2:
+            raise MeasureError(f"{name} still moves over the last 0.5 ms of the run")
+    shaped_ready = settle_time(time, [abs(value - shaped[-1]) for value in shaped], shaped_limit, 0, time[-1])
+    peak_ready = settle_time(time, [abs(value - held[-1]) for value in held], peak_limit, 0, time[-1])
+    return [("ready_ms", 1e3 * max(shaped_ready, peak_ready)), ("shaped_ready_ms", 1e3 * shaped_ready),
+            ("peak_ready_ms", 1e3 * peak_ready), ("shaped_final_v", shaped[-1]), ("peak_final_v", held[-1])]
+
+
+BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range,
+           "peak": peak, "fronttest": fronttest, "frontpower": frontpower, "frontstartup": frontstartup}
 
 
 def main(argv):

@@ -620,3 +620,161 @@ def test_power_without_the_quarter_range_fails(tmp_path):
     (tmp_path / "power_lo.txt").unlink()
     with pytest.raises(MeasureError):
         measure.power(tmp_path)
+
+
+# peak detector on the frontend
+
+def crrc(t, edge, amplitude, tau=1e-6):
+    """SHAPED's fall below its baseline, an ideal CR-RC of amplitude at its peak."""
+    x = (t - edge) / tau
+    return amplitude * x * math.exp(1 - x) if x > 0 else 0.0
+
+
+def peak_tables(path, steps=(0.06, 0.2, 0.6, 0.59), share=1.0, droop=0.0, reset_tau=0.3e-6, base=0.95, offset=0.004,
+                skip=None):
+    """PEAK follows SHAPED down, holds share of its step with a linear droop, and returns to its reset
+    level with reset_tau once PD_RST rises at 34 us."""
+    names = ("peak_0p06", "peak_0p2", "peak_0p6", "peak_code15")
+    time = [index * 5e-9 for index in range(8001)]
+    for name, amplitude in zip(names, steps):
+        if name == skip:
+            continue
+        rows = []
+        for t in time:
+            shaped = base - crrc(t, 10e-6, amplitude)
+            held = base + offset
+            if t > 10e-6:
+                peak_time = min(t, 11e-6)
+                held -= share * crrc(peak_time, 10e-6, amplitude) + droop * max(0.0, t - 11e-6) / 20e-6
+            if t > 34e-6:
+                held = base + offset + (held - base - offset) * math.exp(-(t - 34e-6) / reset_tau)
+            rows.append((t, shaped, held))
+        write_table(path / f"{name}.txt", ["time", "v(shaped)", "v(peak)"], rows)
+
+
+def test_peak_ratio_droop_and_reset(tmp_path):
+    peak_tables(tmp_path, share=1.0, droop=1e-3)
+    figures = measure.peak(tmp_path)
+    ratios = [value for name, value in figures if name == "peak_ratio"]
+    assert len(ratios) == 4
+    # the reading 3 us after the charge carries 2/20 of the droop
+    assert ratios[0] == pytest.approx(1 + 0.1e-3 / 0.06, rel=1e-3)
+    assert ratios[2] == pytest.approx(1 + 0.1e-3 / 0.6, rel=1e-3)
+    values = dict(figures)
+    assert values["droop_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert values["droop_abs_mv"] == pytest.approx(1.0, abs=0.01)
+    # 0.6 V back to within 2 mV with a 0.3 us time constant
+    assert values["reset_us"] == pytest.approx(0.3 * math.log(0.6 / 2e-3), rel=0.02)
+
+
+def test_peak_half_held_reads_half(tmp_path):
+    peak_tables(tmp_path, share=0.5)
+    ratios = [value for name, value in measure.peak(tmp_path) if name == "peak_ratio"]
+    assert ratios == pytest.approx([0.5] * 4, rel=1e-3)
+
+
+def test_peak_slow_reset_reads_longer(tmp_path):
+    peak_tables(tmp_path, reset_tau=0.6e-6)
+    assert dict(measure.peak(tmp_path))["reset_us"] == pytest.approx(0.6 * math.log(0.6 / 2e-3), rel=0.02)
+
+
+def test_peak_droop_upward_keeps_its_sign(tmp_path):
+    peak_tables(tmp_path, droop=-3e-3)
+    values = dict(measure.peak(tmp_path))
+    assert values["droop_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_peak_rising_shaped_fails(tmp_path):
+    peak_tables(tmp_path, steps=(-0.06, 0.2, 0.6, 0.59))
+    with pytest.raises(MeasureError):
+        measure.peak(tmp_path)
+
+
+def test_peak_missing_code15_run_fails(tmp_path):
+    peak_tables(tmp_path, skip="peak_code15")
+    with pytest.raises(MeasureError):
+        measure.peak(tmp_path)
+
+
+def fronttest_table(path, wrong=None, reset_late=False, move=0.0):
+    """PEAK through the test sequence: reset in cycles 31 to 38 of each code, a held step of
+    39.3 mV a code from cycle 1, and move added to the hold after the falling INJ edge."""
+    wrong = wrong or {}
+    start, step, rows, level = 13.5e-6, 20e-9, [], 0.95
+    for index in range(int(640e-6 / step) + 1):
+        t = index * step
+        code = int((t - start) // 40e-6) + 1 if t >= start else 0
+        cycle = (t - start) % 40e-6 / 1e-6 if t >= start else -1
+        high = t >= start and code <= 15 and cycle < 20
+        inj0 = 1.8 if high and code % 2 else 0.0
+        test_pin = 1.8 if t >= 10.25e-6 else 0.0
+        reset = t >= start and code <= 15 and 31 <= cycle < (40 if reset_late else 39)
+        held = level
+        if t >= start and code <= 15 and 1 <= cycle < 31:
+            held = level - 0.0393 * code * wrong.get(code, 1) - (move if cycle >= 21 else 0.0)
+        rows.append((t, held, level, inj0, test_pin, 1.8 if reset else 0.0))
+    write_table(path / "fronttest.txt", ["time", "v(peak)", "v(shaped)", "v(inj0)", "v(test_pin)", "v(pdrst)"], rows)
+
+
+def test_fronttest_errors_against_code_15(tmp_path):
+    fronttest_table(tmp_path, wrong={4: 1.04, 9: 0.97}, move=1e-3)
+    values = measure.fronttest(tmp_path)
+    errors = [value for name, value in values if name == "peak_error_pct"]
+    assert len(errors) == 15
+    assert errors[3] == pytest.approx(4, abs=0.05)
+    assert errors[8] == pytest.approx(-3, abs=0.05)
+    assert errors[0] == pytest.approx(0, abs=0.05)
+    figures = dict(values)
+    assert figures["code15_step_mv"] == pytest.approx(15 * 39.3, rel=1e-3)
+    assert figures["hold_move_mv"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_fronttest_reset_over_the_edge_fails(tmp_path):
+    fronttest_table(tmp_path, reset_late=True)
+    with pytest.raises(MeasureError):
+        measure.fronttest(tmp_path)
+
+
+def test_fronttest_garbled_table_fails(tmp_path):
+    fronttest_table(tmp_path)
+    text = (tmp_path / "fronttest.txt").read_text().split("\n")
+    text[500] = text[500].replace("e", "x", 1)
+    (tmp_path / "fronttest.txt").write_text("\n".join(text))
+    with pytest.raises(MeasureError):
+        measure.fronttest(tmp_path)
+
+
+def test_frontpower(tmp_path):
+    time = [index * 10e-9 for index in range(2001)]
+    write_table(tmp_path / "power.txt", ["time", "v(vdd)", "i(vdd)"], [(t, 1.8, -1.5e-3) for t in time])
+    values = dict(measure.frontpower(tmp_path))
+    assert values["supply_mw"] == pytest.approx(2.7, rel=1e-6)
+    assert values["supply_ma"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_frontpower_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.frontpower(tmp_path)
+
+
+def startup_table(path, shaped_tau=1e-3, peak_tau=0.5e-3, stop=10.5e-3):
+    time = [index * 1e-6 for index in range(int(stop / 1e-6) + 1)]
+    rows = [(t, 0.95 - 0.5 * math.exp(-t / shaped_tau), 0.96 - 0.5 * math.exp(-t / peak_tau)) for t in time]
+    write_table(path / "startup.txt", ["time", "v(shaped)", "v(peak)"], rows)
+
+
+def test_frontstartup_takes_the_later_of_the_two(tmp_path):
+    startup_table(tmp_path, shaped_tau=1e-3, peak_tau=0.5e-3)
+    values = dict(measure.frontstartup(tmp_path))
+    assert values["shaped_ready_ms"] == pytest.approx(math.log(0.5 / 10e-3), rel=0.01)
+    assert values["peak_ready_ms"] == pytest.approx(0.5 * math.log(0.5 / 2e-3), rel=0.01)
+    assert values["ready_ms"] == values["shaped_ready_ms"]
+    startup_table(tmp_path, shaped_tau=0.2e-3, peak_tau=0.8e-3)
+    values = dict(measure.frontstartup(tmp_path))
+    assert values["ready_ms"] == values["peak_ready_ms"]
+
+
+def test_frontstartup_that_never_settles_fails(tmp_path):
+    startup_table(tmp_path, shaped_tau=8e-3)
+    with pytest.raises(MeasureError):
+        measure.frontstartup(tmp_path)

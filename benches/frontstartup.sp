@@ -1,0 +1,30 @@
+* aegcsa frontend start-up from a supply ramp, detector held in reset
+
+.include spice/aegcsa_frontend.spice
+
+* 10 us supply ramp, then the reference current over 10 us; the run
+* outlasts the 10 ms start-up limit
+vdd VDD 0 pwl(0 0 10u {vdd})
+iref VDD IREF pwl(0 0 10u 0 20u 10u)
+
+* frontend, reset pin tied high through the pad resistance
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 SHAPED PEAK PDRST aegcsa_frontend
+renable VDD EN 1k
+rpdrst VDD PDRST 1k
+cpeak PEAK 0 2p
+
+* detector
+cdetector F IN 10p
+rbias F VDET 10meg
+vdet VDET 0 pwl(0 0 10u {vdd/2})
+ccouple F FAR 100p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(shaped) v(peak)
+tran 100n 10.5m
+wrdata startup.txt v(shaped) v(peak)
+.endc
+
+.end
