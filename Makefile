@@ -72,6 +72,8 @@ datasheet-plots: all
 	signoff sim doc/plots/plots.toml far_stray --corner tt --samples 0 --out build/plots/stray
 	signoff sim signoff/aegcsa.toml loop --corner tt --samples 0 --out build/plots/loop
 	signoff sim signoff/aegcsa.toml testmode --corner tt --samples 0 --out build/plots/testmode
+	signoff sim signoff/aegcsa.toml peak --corner tt --samples 0 --out build/plots/peak
+	signoff sim signoff/aegcsa.toml fronttest --corner tt --samples 0 --out build/plots/fronttest
 	python3 doc/plots/datasheet_plots.py
 
 # sequencer for d_cosim

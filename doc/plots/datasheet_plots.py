@@ -106,6 +106,48 @@ def testmode(folder, path):
     finish(figure, path, "make datasheet-plots (benches/testmode.sp)")
 
 
+def shaped(folder, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for charge, colour in (("0p06", "C0"), ("0p2", "C1"), ("0p6", "C2")):
+        table = measure.read_table(folder / f"peak_{charge}.txt")
+        time = [t * 1e6 - 10 for t in table["time"]]
+        label = charge.replace("p", ".")
+        axes.plot(time, table["v(shaped)"], color=colour, label=f"SHAPED, {label} pC")
+        axes.plot(time, table["v(peak)"], "--", color=colour, label=f"PEAK, {label} pC")
+    axes.set_xlim(-2, 26)
+    axes.set_xlabel("time after the charge (us)")
+    axes.set_ylabel("V")
+    axes.set_title("Shaper and peak detector, detector reset released 1 us before the charge", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    finish(figure, path, "make datasheet-plots (benches/peak.sp)",
+           "channel: drawn macro, one flat extraction; shaper and peak detector: schematic; tt")
+
+
+def peak_code(folder, path, code=8):
+    table = measure.read_table(folder / "fronttest.txt")
+    level = max(table["v(test_pin)"]) / 2
+    first = measure.crossing(table["time"], table["v(inj0)"], level, 10e-6, table["time"][-1], falling=False)
+    start = first + (code - 1) * 40e-6 - 2e-6
+    time, columns = measure.window(table["time"], list(zip(table["v(pdrst)"], table["v(shaped)"], table["v(peak)"])),
+                                   start, start + 42e-6)
+    time = [(t - start) * 1e6 - 2 for t in time]
+    figure, (logic, analog) = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True, gridspec_kw={"height_ratios": [1, 2]})
+    logic.plot(time, [row[0] for row in columns], color="C4", label="PD_RST")
+    logic.set_ylabel("V")
+    logic.legend(fontsize=7, loc="upper left")
+    analog.plot(time, [row[1] for row in columns], color="C0", label="SHAPED")
+    analog.plot(time, [row[2] for row in columns], color="C3", label="PEAK")
+    analog.set_ylabel("V")
+    analog.set_xlabel(f"time from code {code}'s rising INJ edge (us)")
+    analog.legend(fontsize=7)
+    logic.set_title(f"Test mode at PEAK, code {code}, sequencer co-simulated")
+    for axes in (logic, analog):
+        axes.grid(alpha=0.3)
+    finish(figure, path, "make datasheet-plots (benches/fronttest.sp)",
+           "channel: drawn macro, one flat extraction; shaper and peak detector: schematic; tt")
+
+
 def detector(records, path):
     rows = list(csv.DictReader(line for line in records.read_text().split("\n") if line and not line.startswith("#")))
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
@@ -155,6 +197,8 @@ def main():
     noise(RUNS / "family/spec/noise_spectrum/tt", Path("doc/datasheet_noise.png"))
     loops(RUNS / "loop/spec/loop/tt", Path("doc/datasheet_loops.png"))
     testmode(RUNS / "testmode/spec/testmode/tt", Path("doc/datasheet_testmode.png"))
+    shaped(RUNS / "peak/spec/peak/tt", Path("doc/datasheet_shaped.png"))
+    peak_code(RUNS / "fronttest/spec/fronttest/tt", Path("doc/datasheet_peak_code.png"))
     detector(Path("doc/records/model_cdet.csv"), Path("doc/datasheet_rise_cdet.png"))
     far_stray(RUNS / "stray/spec/far_stray/tt", Path("doc/records/far_stray.md"))
 
