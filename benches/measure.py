@@ -171,6 +171,27 @@ def phase_margin(frequency, gain):
     raise MeasureError("loop gain never falls through 0 dB")
 
 
+def crossover_margin(frequency, gain):
+    """Phase margin at the first 0 dB crossing from above, for a loop whose low-frequency
+    phase says nothing (an integrator, or a figure that carries a feedthrough there).
+
+    The phase at the crossing is taken between -360 and 0 degrees, so a loop of the wrong
+    sign reads a negative margin.
+    """
+    magnitude = [20 * math.log10(abs(value)) if value != 0 else -400.0 for value in gain]
+    if magnitude[0] <= 0:
+        raise MeasureError(f"loop gain is {magnitude[0]:.1f} dB at the lowest frequency")
+    for index in range(1, len(frequency)):
+        if magnitude[index - 1] > 0 >= magnitude[index]:
+            share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+            logf = math.log10(frequency[index - 1]) + share * (math.log10(frequency[index]) - math.log10(frequency[index - 1]))
+            phases = unwrapped_phase(gain[index - 1:index + 1])
+            phase = phases[0] + share * (phases[1] - phases[0])
+            phase -= 360 * math.ceil(phase / 360)
+            return {"crossover": 10 ** logf, "margin": 180 + phase, "dc_gain_db": magnitude[0]}
+    raise MeasureError("loop gain never falls through 0 dB")
+
+
 def code_errors(peaks):
     """Error of each code's peak against code/15 of the code-15 peak, in percent."""
     if sorted(peaks) != list(range(1, 16)):
@@ -479,7 +500,30 @@ def supply(folder, step_time=10e-6, span=30e-6):
     return figures
 
 
-BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range}
+def peakloop(folder, levels=("0.95", "0.3", "0.17"), largest_error=0.1):
+    """Peak detector loop, armed and in reset, at three levels of SHAPED; the worst
+    margin of each mode is its row."""
+    figures = []
+    for mode in ("armed", "reset"):
+        margins = []
+        for level in levels:
+            name = f"peakloop_{mode}_{level}"
+            op = folder / f"peakloop_op_{mode}_{level}.txt"
+            error = read_value(op, "v(peak)") - read_value(op, "v(shaped)")
+            if abs(error) > largest_error:
+                raise MeasureError(f"{name}: PEAK is {error:+.3f} V off SHAPED at the operating point, the loop is open")
+            table = read_table(folder / f"{name}.txt")
+            gain = [-driver / load for driver, load in zip(table["driver"], table["load"])]
+            result = crossover_margin(table["frequency"], gain)
+            margins.append(result["margin"])
+            tag = f"{mode}_{level.replace('.', 'p')}"
+            figures += [(f"pm_{tag}_deg", result["margin"]), (f"crossover_{tag}_mhz", result["crossover"] / 1e6),
+                        (f"offset_{tag}_mv", 1000 * error)]
+        figures.append((f"pm_{mode}_deg", min(margins)))
+    return figures
+
+
+BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range, "peakloop": peakloop}
 
 
 def main(argv):

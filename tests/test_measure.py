@@ -620,3 +620,80 @@ def test_power_without_the_quarter_range_fails(tmp_path):
     (tmp_path / "power_lo.txt").unlink()
     with pytest.raises(MeasureError):
         measure.power(tmp_path)
+
+
+# peak detector loop
+
+def integrator_loop(frequency, unity=2e6, pole=5e6):
+    return [unity / (1j * f) / (1 + 1j * f / pole) for f in frequency]
+
+
+def peakloop_tables(path, scale=1.0, sign=1, offset=0.004, drop=None):
+    frequency = [10 ** (3 + index / 20) for index in range(121)]
+    for mode in ("armed", "reset"):
+        for level in ("0.95", "0.3", "0.17"):
+            gain = [sign * scale * value for value in integrator_loop(frequency)]
+            # a series source of 1 V between driver and load: driver - load = 1
+            rows = []
+            for f, loop in zip(frequency, gain):
+                load = -1 / (1 + loop)
+                driver = load + 1
+                rows.append((f, driver.real, driver.imag, load.real, load.imag))
+            write_table(path / f"peakloop_{mode}_{level}.txt", ["frequency", "driver", "driver", "load", "load"], rows)
+            shaped = float(level)
+            (path / f"peakloop_op_{mode}_{level}.txt").write_text(f"v(peak) = {shaped + offset:.6e}\nv(shaped) = {shaped:.6e}\n")
+    if drop:
+        (path / drop).unlink()
+
+
+def expected_margin(unity=2e6, pole=5e6):
+    low, high = 1e4, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(integrator_loop([middle], unity, pole)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 90 - math.degrees(math.atan(low / pole))
+
+
+def test_peakloop_margin_of_an_integrator_with_one_pole(tmp_path):
+    peakloop_tables(tmp_path)
+    figures = dict(measure.peakloop(tmp_path))
+    crossover, margin = expected_margin()
+    assert figures["pm_armed_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["pm_reset_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["crossover_armed_0p3_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures["offset_reset_0p17_mv"] == pytest.approx(4, rel=0.001)
+
+
+def test_peakloop_twice_the_gain_loses_margin(tmp_path):
+    peakloop_tables(tmp_path, scale=2)
+    figures = dict(measure.peakloop(tmp_path))
+    _, margin = expected_margin(unity=4e6)
+    assert figures["pm_armed_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["pm_armed_deg"] < expected_margin()[1] - 10
+
+
+def test_peakloop_wrong_sign_reads_a_negative_margin(tmp_path):
+    peakloop_tables(tmp_path, sign=-1)
+    assert dict(measure.peakloop(tmp_path))["pm_reset_deg"] < 0
+
+
+def test_peakloop_open_loop_at_the_operating_point_fails(tmp_path):
+    peakloop_tables(tmp_path, offset=0.3)
+    with pytest.raises(MeasureError):
+        measure.peakloop(tmp_path)
+
+
+def test_peakloop_missing_level_fails(tmp_path):
+    peakloop_tables(tmp_path, drop="peakloop_reset_0.17.txt")
+    with pytest.raises(MeasureError):
+        measure.peakloop(tmp_path)
+
+
+def test_peakloop_garbled_table_fails(tmp_path):
+    peakloop_tables(tmp_path)
+    (tmp_path / "peakloop_armed_0.3.txt").write_text("frequency driver driver load load\n1e3 1 0 x 0\n")
+    with pytest.raises(MeasureError):
+        measure.peakloop(tmp_path)
