@@ -697,3 +697,74 @@ def test_peakloop_garbled_table_fails(tmp_path):
     (tmp_path / "peakloop_armed_0.3.txt").write_text("frequency driver driver load load\n1e3 1 0 x 0\n")
     with pytest.raises(MeasureError):
         measure.peakloop(tmp_path)
+
+
+# peak detector on its own
+
+def crrc(t, start, tau=1e-6):
+    return (t - start) / tau * math.exp(1 - (t - start) / tau) if t > start else 0.0
+
+
+def peakblock_tables(path, gain=1.0, droop=50.0, tau=0.3e-6, drop=None, steps=("0.06", "0.2", "0.6", "0.7")):
+    reset_level = 0.947
+    for step in steps:
+        height = float(step)
+        rows, lowest, level = [], 0.95, reset_level
+        for index in range(4001):
+            t = index * 10e-9
+            shaped = 0.95 - height * crrc(t, 9e-6) + 0.6 * crrc(t, 20e-6)
+            pd_rst = 1.8 if t < 8e-6 or t >= 31.5e-6 else 0.0
+            if 8e-6 <= t < 31.5e-6:
+                lowest = min(lowest, shaped)
+                level = reset_level + gain * (lowest - 0.95) - (droop * (t - 10e-6) if t > 10e-6 else 0.0)
+                held = level
+            elif t >= 31.5e-6:
+                level = reset_level - (reset_level - held) * math.exp(-(t - 31.5e-6) / tau)
+            rows.append((t, level, shaped, pd_rst))
+        write_table(path / f"peakblock_{step}.txt", ["time", "v(peak)", "v(shaped)", "v(pd_rst)"], rows)
+    if drop:
+        (path / drop).unlink()
+
+
+def test_peakblock_known_answer(tmp_path):
+    peakblock_tables(tmp_path)
+    figures = measure.peakblock(tmp_path)
+    values = dict(figures)
+    ratios = [value for name, value in figures if name == "step_ratio"]
+    assert len(ratios) == 3
+    assert ratios == pytest.approx([1.0, 1.0, 1.0], abs=0.002)
+    assert values["droop_0p2_mv"] == pytest.approx(50 * 20e-6 * 1000, rel=0.01)
+    assert abs(values["lift_move_0p6_mv"]) < 0.35
+    # the return starts from the held level less the droop up to the edge
+    start = 0.2 + 50 * 21.5e-6
+    assert values["settle_0p2_us"] == pytest.approx(0.3 * math.log(start / 0.002), rel=0.03)
+
+
+def test_peakblock_half_the_step_reads_half(tmp_path):
+    peakblock_tables(tmp_path, gain=0.5)
+    ratios = [value for name, value in measure.peakblock(tmp_path) if name == "step_ratio"]
+    assert ratios == pytest.approx([0.5, 0.5, 0.5], abs=0.002)
+
+
+def test_peakblock_rising_peak_reads_negative(tmp_path):
+    peakblock_tables(tmp_path, gain=-1.0)
+    assert dict(measure.peakblock(tmp_path))["step_ratio_0p06"] == pytest.approx(-1.0, abs=0.002)
+
+
+def test_peakblock_return_that_never_settles_fails(tmp_path):
+    peakblock_tables(tmp_path, tau=5e-6)
+    with pytest.raises(MeasureError):
+        measure.peakblock(tmp_path)
+
+
+def test_peakblock_missing_step_fails(tmp_path):
+    peakblock_tables(tmp_path, drop="peakblock_0.6.txt")
+    with pytest.raises(MeasureError):
+        measure.peakblock(tmp_path)
+
+
+def test_peakblock_garbled_table_fails(tmp_path):
+    peakblock_tables(tmp_path)
+    (tmp_path / "peakblock_0.2.txt").write_text("time v(peak) v(shaped) v(pd_rst)\n0 0.9 0.95 1.8\n1e-8 0.9 ?? 1.8\n")
+    with pytest.raises(MeasureError):
+        measure.peakblock(tmp_path)
