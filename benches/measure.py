@@ -171,6 +171,27 @@ def phase_margin(frequency, gain):
     raise MeasureError("loop gain never falls through 0 dB")
 
 
+def crossover_margin(frequency, gain):
+    """Phase margin at the first 0 dB crossing from above, for a loop whose low-frequency
+    phase says nothing (an integrator, or a figure that carries a feedthrough there).
+
+    The phase at the crossing is taken between -360 and 0 degrees, so a loop of the wrong
+    sign reads a negative margin.
+    """
+    magnitude = [20 * math.log10(abs(value)) if value != 0 else -400.0 for value in gain]
+    if magnitude[0] <= 0:
+        raise MeasureError(f"loop gain is {magnitude[0]:.1f} dB at the lowest frequency")
+    for index in range(1, len(frequency)):
+        if magnitude[index - 1] > 0 >= magnitude[index]:
+            share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+            logf = math.log10(frequency[index - 1]) + share * (math.log10(frequency[index]) - math.log10(frequency[index - 1]))
+            phases = unwrapped_phase(gain[index - 1:index + 1])
+            phase = phases[0] + share * (phases[1] - phases[0])
+            phase -= 360 * math.ceil(phase / 360)
+            return {"crossover": 10 ** logf, "margin": 180 + phase, "dc_gain_db": magnitude[0]}
+    raise MeasureError("loop gain never falls through 0 dB")
+
+
 def code_errors(peaks):
     """Error of each code's peak against code/15 of the code-15 peak, in percent."""
     if sorted(peaks) != list(range(1, 16)):
@@ -550,8 +571,72 @@ def frontstartup(folder, shaped_limit=10e-3, peak_limit=2e-3):
             ("peak_ready_ms", 1e3 * peak_ready), ("shaped_final_v", shaped[-1]), ("peak_final_v", held[-1])]
 
 
+def peakloop(folder, levels=("0.95", "0.3", "0.17"), largest_error=0.1):
+    """Peak detector loop, armed and in reset, at three levels of SHAPED; the worst
+    margin of each mode is its row."""
+    figures = []
+    for mode in ("armed", "reset"):
+        margins = []
+        for level in levels:
+            name = f"peakloop_{mode}_{level}"
+            op = folder / f"peakloop_op_{mode}_{level}.txt"
+            error = read_value(op, "v(peak)") - read_value(op, "v(shaped)")
+            if abs(error) > largest_error:
+                raise MeasureError(f"{name}: PEAK is {error:+.3f} V off SHAPED at the operating point, the loop is open")
+            table = read_table(folder / f"{name}.txt")
+            gain = [-driver / load for driver, load in zip(table["driver"], table["load"])]
+            result = crossover_margin(table["frequency"], gain)
+            margins.append(result["margin"])
+            tag = f"{mode}_{level.replace('.', 'p')}"
+            figures += [(f"pm_{tag}_deg", result["margin"]), (f"crossover_{tag}_mhz", result["crossover"] / 1e6),
+                        (f"offset_{tag}_mv", 1000 * error)]
+        figures.append((f"pm_{mode}_deg", min(margins)))
+    return figures
+
+
+def peakblock(folder, steps=("0.06", "0.2", "0.6", "0.7"), armed=8e-6, start=9e-6, lifted=20e-6,
+              rearm=31.5e-6, hold=20e-6, settle_limit=0.002):
+    """Peak detector on its own: step of PEAK over step of SHAPED, droop over the hold,
+    PEAK's move under a positive pulse, and the return to the reset level after PD_RST
+    rises. Only 60 to 600 mV go into step_ratio; full scale and beyond are printed apart."""
+    figures = []
+    for step in steps:
+        table = read_table(folder / f"peakblock_{step}.txt")
+        time, peak, shaped = table["time"], table["v(peak)"], table["v(shaped)"]
+        tag = step.replace(".", "p")
+
+        baseline = value_at(time, shaped, armed - 0.1e-6)
+        reset_level = value_at(time, peak, armed - 0.1e-6)
+        during, low = window(time, shaped, start, lifted - 1e-6)
+        extreme = min(low)
+        if baseline - extreme < 0.5 * float(step):
+            raise MeasureError(f"peakblock_{step}: SHAPED falls by {baseline - extreme:.3f} V only")
+        bottom = during[low.index(extreme)]
+        held_time = bottom + 1e-6
+        held = value_at(time, peak, held_time)
+        ratio = (held - reset_level) / (extreme - baseline)
+
+        droop = held - value_at(time, peak, held_time + hold)
+        before = value_at(time, peak, lifted - 0.1e-6)
+        _, lifted_peak = window(time, peak, lifted, lifted + 5e-6)
+        move = max((value - before for value in lifted_peak), key=abs)
+
+        high = max(table["v(pd_rst)"])
+        rise = crossing(time, table["v(pd_rst)"], high / 2, rearm - 1e-6, time[-1], falling=False)
+        offset = [abs(value - reset_level) for value in peak]
+        settle = settle_time(time, offset, settle_limit, rise, time[-1])
+
+        if step != steps[-1]:
+            figures.append(("step_ratio", ratio))
+        figures += [(f"step_ratio_{tag}", ratio), (f"droop_{tag}_mv", 1000 * abs(droop)), ("droop_mv", 1000 * abs(droop)),
+                    (f"lift_move_{tag}_mv", 1000 * move), (f"settle_{tag}_us", settle * 1e6), ("settle_us", settle * 1e6),
+                    (f"reset_offset_{tag}_mv", 1000 * (reset_level - baseline))]
+    return figures
+
+
 BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range,
-           "peak": peak, "fronttest": fronttest, "frontpower": frontpower, "frontstartup": frontstartup}
+           "peakloop": peakloop, "peakblock": peakblock, "peak": peak, "fronttest": fronttest, "frontpower": frontpower,
+           "frontstartup": frontstartup}
 
 
 def main(argv):

@@ -778,3 +778,148 @@ def test_frontstartup_that_never_settles_fails(tmp_path):
     startup_table(tmp_path, shaped_tau=8e-3)
     with pytest.raises(MeasureError):
         measure.frontstartup(tmp_path)
+
+# peak detector loop
+
+def integrator_loop(frequency, unity=2e6, pole=5e6):
+    return [unity / (1j * f) / (1 + 1j * f / pole) for f in frequency]
+
+
+def peakloop_tables(path, scale=1.0, sign=1, offset=0.004, drop=None):
+    frequency = [10 ** (3 + index / 20) for index in range(121)]
+    for mode in ("armed", "reset"):
+        for level in ("0.95", "0.3", "0.17"):
+            gain = [sign * scale * value for value in integrator_loop(frequency)]
+            # a series source of 1 V between driver and load: driver - load = 1
+            rows = []
+            for f, loop in zip(frequency, gain):
+                load = -1 / (1 + loop)
+                driver = load + 1
+                rows.append((f, driver.real, driver.imag, load.real, load.imag))
+            write_table(path / f"peakloop_{mode}_{level}.txt", ["frequency", "driver", "driver", "load", "load"], rows)
+            shaped = float(level)
+            (path / f"peakloop_op_{mode}_{level}.txt").write_text(f"v(peak) = {shaped + offset:.6e}\nv(shaped) = {shaped:.6e}\n")
+    if drop:
+        (path / drop).unlink()
+
+
+def expected_margin(unity=2e6, pole=5e6):
+    low, high = 1e4, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(integrator_loop([middle], unity, pole)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 90 - math.degrees(math.atan(low / pole))
+
+
+def test_peakloop_margin_of_an_integrator_with_one_pole(tmp_path):
+    peakloop_tables(tmp_path)
+    figures = dict(measure.peakloop(tmp_path))
+    crossover, margin = expected_margin()
+    assert figures["pm_armed_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["pm_reset_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["crossover_armed_0p3_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures["offset_reset_0p17_mv"] == pytest.approx(4, rel=0.001)
+
+
+def test_peakloop_twice_the_gain_loses_margin(tmp_path):
+    peakloop_tables(tmp_path, scale=2)
+    figures = dict(measure.peakloop(tmp_path))
+    _, margin = expected_margin(unity=4e6)
+    assert figures["pm_armed_deg"] == pytest.approx(margin, abs=0.3)
+    assert figures["pm_armed_deg"] < expected_margin()[1] - 10
+
+
+def test_peakloop_wrong_sign_reads_a_negative_margin(tmp_path):
+    peakloop_tables(tmp_path, sign=-1)
+    assert dict(measure.peakloop(tmp_path))["pm_reset_deg"] < 0
+
+
+def test_peakloop_open_loop_at_the_operating_point_fails(tmp_path):
+    peakloop_tables(tmp_path, offset=0.3)
+    with pytest.raises(MeasureError):
+        measure.peakloop(tmp_path)
+
+
+def test_peakloop_missing_level_fails(tmp_path):
+    peakloop_tables(tmp_path, drop="peakloop_reset_0.17.txt")
+    with pytest.raises(MeasureError):
+        measure.peakloop(tmp_path)
+
+
+def test_peakloop_garbled_table_fails(tmp_path):
+    peakloop_tables(tmp_path)
+    (tmp_path / "peakloop_armed_0.3.txt").write_text("frequency driver driver load load\n1e3 1 0 x 0\n")
+    with pytest.raises(MeasureError):
+        measure.peakloop(tmp_path)
+
+
+# peak detector on its own
+
+
+
+def peakblock_tables(path, gain=1.0, droop=50.0, tau=0.3e-6, drop=None, steps=("0.06", "0.2", "0.6", "0.7")):
+    reset_level = 0.947
+    for step in steps:
+        height = float(step)
+        rows, lowest, level = [], 0.95, reset_level
+        for index in range(4001):
+            t = index * 10e-9
+            shaped = 0.95 - crrc(t, 9e-6, height) + crrc(t, 20e-6, 0.6)
+            pd_rst = 1.8 if t < 8e-6 or t >= 31.5e-6 else 0.0
+            if 8e-6 <= t < 31.5e-6:
+                lowest = min(lowest, shaped)
+                level = reset_level + gain * (lowest - 0.95) - (droop * (t - 10e-6) if t > 10e-6 else 0.0)
+                held = level
+            elif t >= 31.5e-6:
+                level = reset_level - (reset_level - held) * math.exp(-(t - 31.5e-6) / tau)
+            rows.append((t, level, shaped, pd_rst))
+        write_table(path / f"peakblock_{step}.txt", ["time", "v(peak)", "v(shaped)", "v(pd_rst)"], rows)
+    if drop:
+        (path / drop).unlink()
+
+
+def test_peakblock_known_answer(tmp_path):
+    peakblock_tables(tmp_path)
+    figures = measure.peakblock(tmp_path)
+    values = dict(figures)
+    ratios = [value for name, value in figures if name == "step_ratio"]
+    assert len(ratios) == 3
+    assert ratios == pytest.approx([1.0, 1.0, 1.0], abs=0.002)
+    assert values["droop_0p2_mv"] == pytest.approx(50 * 20e-6 * 1000, rel=0.01)
+    assert abs(values["lift_move_0p6_mv"]) < 0.35
+    # the return starts from the held level less the droop up to the edge
+    start = 0.2 + 50 * 21.5e-6
+    assert values["settle_0p2_us"] == pytest.approx(0.3 * math.log(start / 0.002), rel=0.03)
+
+
+def test_peakblock_half_the_step_reads_half(tmp_path):
+    peakblock_tables(tmp_path, gain=0.5)
+    ratios = [value for name, value in measure.peakblock(tmp_path) if name == "step_ratio"]
+    assert ratios == pytest.approx([0.5, 0.5, 0.5], abs=0.002)
+
+
+def test_peakblock_rising_peak_reads_negative(tmp_path):
+    peakblock_tables(tmp_path, gain=-1.0)
+    assert dict(measure.peakblock(tmp_path))["step_ratio_0p06"] == pytest.approx(-1.0, abs=0.002)
+
+
+def test_peakblock_return_that_never_settles_fails(tmp_path):
+    peakblock_tables(tmp_path, tau=5e-6)
+    with pytest.raises(MeasureError):
+        measure.peakblock(tmp_path)
+
+
+def test_peakblock_missing_step_fails(tmp_path):
+    peakblock_tables(tmp_path, drop="peakblock_0.6.txt")
+    with pytest.raises(MeasureError):
+        measure.peakblock(tmp_path)
+
+
+def test_peakblock_garbled_table_fails(tmp_path):
+    peakblock_tables(tmp_path)
+    (tmp_path / "peakblock_0.2.txt").write_text("time v(peak) v(shaped) v(pd_rst)\n0 0.9 0.95 1.8\n1e-8 0.9 ?? 1.8\n")
+    with pytest.raises(MeasureError):
+        measure.peakblock(tmp_path)
