@@ -1,4 +1,4 @@
-CELLS := aegcsa_bias aegcsa_amp aegcsa_feedback aegcsa_buffer aegcsa_inject
+CELLS := aegcsa_bias aegcsa_amp aegcsa_feedback aegcsa_buffer aegcsa_inject aegcsa_shaper
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/aegcsa_sequencer_cosim.so

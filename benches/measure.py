@@ -8,6 +8,7 @@ line or an event that never happens raises MeasureError, so the run fails.
 import cmath
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -479,7 +480,228 @@ def supply(folder, step_time=10e-6, span=30e-6):
     return figures
 
 
-BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range}
+def shaperloop(folder):
+    """Phase margins of the shaper's two amplifiers, each in its own loop."""
+    figures = []
+    for name in ("a1", "a2"):
+        voltage = read_table(folder / f"shaperloop_{name}_voltage.txt")
+        current = read_table(folder / f"shaperloop_{name}_current.txt")
+        if voltage["frequency"] != current["frequency"]:
+            raise MeasureError(f"shaperloop_{name}: the two injection runs have different frequencies")
+        gain = loop_gain(voltage["driver"], voltage["load"], current["through"])
+        result = phase_margin(voltage["frequency"], gain)
+        figures += [(f"pm_{name}_deg", result["margin"]), (f"crossover_{name}_mhz", result["crossover"] / 1e6),
+                    (f"dc_gain_{name}_db", result["dc_gain_db"])]
+    return figures
+
+
+# shaper
+
+def shaped_pulse(time, shaped, edge, stop, base=None):
+    """SHAPED's pulse after one charge at edge: baseline, peak below it, and the time of the peak.
+
+    SHAPED must be flat before the charge, which also shows that the operating point was found.
+    """
+    if base is None:
+        base = value_at(time, shaped, edge - 1e-9)
+        if abs(shaped[0] - base) > 1e-3:
+            raise MeasureError(f"SHAPED moves by {1000 * (base - shaped[0]):.2f} mV before the charge")
+    after_time, after = window(time, shaped, edge, stop)
+    low, high = min(after), max(after)
+    if base - low <= high - base:
+        raise MeasureError(f"SHAPED rises after {edge:g}, both shaper stages must invert")
+    return {"base": base, "amplitude": base - low, "peak_time": after_time[after.index(low)]}
+
+
+def departure(time, values, base, start, stop):
+    """Largest distance from base between start and stop."""
+    _, inside = window(time, values, start, stop)
+    return max(abs(value - base) for value in inside)
+
+
+def shaped_tail(time, shaped, edge, charge, start=10e-6, stop=30e-6):
+    """SHAPED's gain in mV/fC and its largest departure from 10 to 30 us after the charge, in percent of the peak."""
+    pulse = shaped_pulse(time, shaped, edge, edge + start)
+    tail = departure(time, shaped, pulse["base"], edge + start, edge + stop)
+    return pulse, pulse["amplitude"] / charge * 1e-12, 100 * tail / pulse["amplitude"]
+
+
+def shaped(folder, edge=20e-9, gap=10e-6, settled=8e-6):
+    """OUT with the shaper as its only load, and SHAPED: gain, peaking time, linearity, tail,
+    return and a second pulse."""
+    figures, shaped_gains, tails = [], {}, []
+    for charge, name in ((0.06e-12, "0p06"), (0.2e-12, "0p2"), (0.6e-12, "0p6")):
+        table = read_table(folder / f"shaped_{name}.txt")
+        time, out, level = table["time"], table["v(out)"], table["v(shaped)"]
+        step = step_response(time, out, edge, edge + 400e-9)
+        if not step["falling"]:
+            raise MeasureError(f"shaped_{name}: OUT rises, the channel must invert")
+        figures.append(("gain_mv_fc", step["amplitude"] / charge * 1e-12))
+        if name == "0p06":
+            figures.append(("overshoot_pct", overshoot(time, out, edge)))
+        if name == "0p6":
+            figures.append(("rise_ns", step["rise"] * 1e9))
+        pulse = shaped_pulse(time, level, edge, min(time[-1], edge + gap))
+        shaped_gains[name] = pulse["amplitude"] / charge * 1e-12
+        figures += [("shaped_gain_mv_fc", shaped_gains[name]), ("peaking_us", (pulse["peak_time"] - edge) * 1e6)]
+        if name in ("0p06", "0p6"):
+            _, _, tail = shaped_tail(time, level, edge, charge)
+            tails.append((f"tail_{name}_pct", tail))
+        if name == "0p6":
+            back = abs(value_at(time, level, edge + settled) - pulse["base"])
+            figures.append(("return_pct", 100 * back / pulse["amplitude"]))
+    figures.append(("linearity", shaped_gains["0p6"] / shaped_gains["0p06"]))
+
+    for charge, name in ((0.24e-12, "lo_0p24"), (2.4e-12, "lo_2p4")):
+        table = read_table(folder / f"shaped_{name}.txt")
+        _, gain, tail = shaped_tail(table["time"], table["v(shaped)"], edge, charge)
+        figures.append(("shaped_gain_lo_mv_fc", gain))
+        tails.append((f"tail_{name}_pct", tail))
+    figures += tails
+    figures.append(("tail_pct", max(value for _, value in tails)))
+
+    # the second pulse is read from the baseline before the first
+    table = read_table(folder / "shaped_pair.txt")
+    time, level = table["time"], table["v(shaped)"]
+    first = shaped_pulse(time, level, edge, edge + gap)
+    second = shaped_pulse(time, level, edge + gap, time[-1], base=first["base"])
+    figures.append(("pair_ratio", second["amplitude"] / first["amplitude"]))
+    return figures
+
+
+def tail(folder, edge=20e-9, charge=0.06e-12):
+    table = read_table(folder / "tail.txt")
+    _, gain, value = shaped_tail(table["time"], table["v(shaped)"], edge, charge)
+    return [("shaped_gain_mv_fc", gain), ("tail_pct", value)]
+
+
+# Blocks of the noise breakdown at SHAPED. Channel devices are the flat extraction's X
+# numbers, so they are told apart by the nets of their terminals (drain, gate, source).
+NOISE_INSTANCES = {"xdut": "channel", "xbiasshaper": "references", "xshaper": "shaper"}
+BIAS_CHAIN_NETS = {"ibamp", "ibbuf", "iref"}
+
+
+def channel_group(nets):
+    lower = [net.lower() for net in nets]
+    gate = lower[1] if len(lower) > 2 else ""
+    if any(net.startswith("xamp_") for net in lower) and gate in ("in", "vcm"):
+        return "csa_pair"
+    if any(net.startswith("xbuffer_") for net in lower) and gate in ("in", "vcm", "far"):
+        return "buffer_pair"
+    if gate == "vrf" and "out" in lower:
+        return "rf"
+    if gate in BIAS_CHAIN_NETS or any(net in BIAS_CHAIN_NETS for net in lower):
+        return "bias_chain"
+    if gate == "vrf" or any(net.startswith(("xbias_vf", "xbias_vcm")) or net in ("vcm", "vrf") for net in lower):
+        return "vcm"
+    if any(net.startswith("xbias_") for net in lower):
+        return "bias_chain"
+    for block in ("amp", "buffer", "feedback", "inject"):
+        if any(net.startswith(f"x{block}_") for net in lower):
+            return block
+    return "channel_other"
+
+
+def shaper_group(nets):
+    upper = {net.upper() for net in nets}
+    if "VRF" in upper:
+        return "rpz"
+    if upper & {"X1", "Y1", "Z1", "T1"} or ("V1" in upper and "IBIAS" in upper):
+        return "a1"
+    if upper & {"X2", "Y2", "Z2", "T2"} or ("V2" in upper and "IBIAS" in upper):
+        return "a2"
+    if "IBIAS" in upper:
+        return "shaper_bias"
+    if "SHAPED" in upper:
+        return "ro"
+    if "VI" in upper:
+        return "r2i" if "V1" in upper else "r2f"
+    if upper & {"V2"} or any(net.startswith("RF") for net in upper):
+        return "r2f"
+    return "rs"
+
+
+def subcircuit_nets(text):
+    """Nets of every device line of every subcircuit, by subcircuit and lower-case device name."""
+    text = text.replace("\n+", " ")
+    cells, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(words[1].lower(), {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] in "xmrc":
+            nets = [word for word in words[1:] if "=" not in word]
+            current[keyword] = nets[:-1]
+    return cells
+
+
+def noise_parts(path):
+    """Integrated output noise of every device, in V rms, from an ascii raw file of the noise2 plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split()[-1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.split()][:count]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not a raw file of integrated noise") from None
+    if len(values) != count:
+        raise MeasureError(f"{path}: {len(values)} values for {count} variables")
+    parts = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\(onoise_total\.m\.(.+)\.msky130_fd_pr__\w+\)", name) or \
+            re.fullmatch(r"v\(onoise_total_r\.(.+)\.x0\.r(?:body|head)\)", name)
+        if match:
+            parts[match.group(1)] = parts.get(match.group(1), 0.0) + value ** 2
+    if not parts:
+        raise MeasureError(f"{path}: no device noise in the file")
+    return {instance: math.sqrt(power) for instance, power in parts.items()}
+
+
+def noise_groups(parts, cells):
+    """Noise power by group of devices, for the instances of the bench."""
+    groups = {}
+    for instance, value in parts.items():
+        top, _, device = instance.partition(".")
+        block = NOISE_INSTANCES.get(top)
+        if block is None or not device:
+            raise MeasureError(f"noise of {instance}, which the breakdown does not know")
+        cell = {"channel": "aegcsa_channel", "references": "aegcsa_bias", "shaper": "aegcsa_shaper"}[block]
+        nets = cells.get(cell, {}).get(device.split(".")[0])
+        if nets is None:
+            raise MeasureError(f"no device {device} in {cell}")
+        group = "references" if block == "references" else channel_group(nets) if block == "channel" else shaper_group(nets)
+        groups[group] = groups.get(group, 0.0) + value ** 2
+    return groups
+
+
+def shapednoise(folder, edge=20e-9, charge=0.06e-12):
+    noise_rms = read_value(folder / "shapednoise_total.txt", "onoise_total")
+    table = read_table(folder / "shapednoise_gain.txt")
+    pulse = shaped_pulse(table["time"], table["v(shaped)"], edge, table["time"][-1])
+    gain = pulse["amplitude"] / charge
+    figures = [("onoise_uv", noise_rms * 1e6), ("gain_v_pc", gain * 1e-12), ("enc_e", noise_rms / gain / ELECTRON)]
+
+    parts = noise_parts(folder / "shapednoise_parts.raw")
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    if abs(total / noise_rms - 1) > 0.01:
+        raise MeasureError(f"the devices' noise adds up to {total * 1e6:.1f} uV against {noise_rms * 1e6:.1f} uV in all")
+    cells = subcircuit_nets((folder / "cells.spice").read_text()) if (folder / "cells.spice").is_file() else {}
+    groups = noise_groups(parts, cells)
+    for group, power in sorted(groups.items(), key=lambda item: -item[1]):
+        figures.append((f"enc_{group}_e", math.sqrt(power) / gain / ELECTRON))
+    return figures
+
+
+BENCHES = {"inject": inject, "rfreturn": rfreturn, "pulse": pulse, "noise": noise, "loop": loop, "testmode": testmode, "power": power, "startup": startup, "toggle": toggle, "pileup": pileup, "supply": supply, "range": gain_range, "shaperloop": shaperloop, "shaped": shaped, "tail": tail, "shapednoise": shapednoise}
 
 
 def main(argv):

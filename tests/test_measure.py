@@ -620,3 +620,210 @@ def test_power_without_the_quarter_range_fails(tmp_path):
     (tmp_path / "power_lo.txt").unlink()
     with pytest.raises(MeasureError):
         measure.power(tmp_path)
+
+
+# shaper
+
+def cr_rc(t, edge, amplitude, tau=1e-6, slow=0.0, slow_tau=7e-6):
+    """An ideal CR-RC pulse falling by amplitude at its peak, tau after edge, and a slow tail of
+    slow times the peak that decays with slow_tau, as a pole-zero error leaves."""
+    if t <= edge:
+        return 0.0
+    age = (t - edge) / tau
+    return -amplitude * (age * math.exp(1 - age) + slow * (1 - math.exp(-age)) * math.exp(-(t - edge) / slow_tau))
+
+
+def shaper_table(path, charge, gain=1.0, stop=30.1e-6, pair=False, slow=0.0, base=0.95, step=5e-9):
+    rows = []
+    for index in range(int(stop / step) + 1):
+        t = index * step
+        out = base - (charge * gain * (1 - math.exp(-(t - 20e-9) / 4e-9)) if t > 20e-9 else 0.0)
+        shaped = base + cr_rc(t, 20e-9, charge * gain, slow=slow)
+        if pair:
+            shaped += cr_rc(t, 10.02e-6, charge * gain * pair, slow=slow)
+        rows.append((t, out, shaped))
+    write_table(path, ["time", "v(out)", "v(shaped)"], rows)
+
+
+def shaper_tables(path, gain=1.0, quarter=0.25, slow=0.0, pair=1.0):
+    for name, charge, scale, stop in (("0p06", 0.06, gain, 30.1e-6), ("0p2", 0.2, gain, 3e-6), ("0p6", 0.6, gain, 30.1e-6),
+                                      ("lo_0p24", 0.24, quarter, 30.1e-6), ("lo_2p4", 2.4, quarter, 30.1e-6)):
+        shaper_table(path / f"shaped_{name}.txt", charge, scale, stop, slow=slow)
+    shaper_table(path / "shaped_pair.txt", 0.06, gain, 13e-6, pair=pair, slow=slow)
+
+
+def test_shaped_known_pulse(tmp_path):
+    shaper_tables(tmp_path)
+    figures = measure.shaped(tmp_path)
+    values = dict(figures)
+    gains = [value for name, value in figures if name == "shaped_gain_mv_fc"]
+    assert gains == pytest.approx([1.0, 1.0, 1.0], rel=0.001)
+    assert [value for name, value in figures if name == "gain_mv_fc"] == pytest.approx([1.0, 1.0, 1.0], rel=0.001)
+    assert [value for name, value in figures if name == "peaking_us"] == pytest.approx([1.0, 1.0, 1.0], abs=0.01)
+    assert values["shaped_gain_lo_mv_fc"] == pytest.approx(0.25, rel=0.001)
+    assert values["linearity"] == pytest.approx(1.0, abs=1e-4)
+    # the ideal shape is (t / tau) e^(1 - t / tau): 10 e^-9 at 10 us and 8 e^-7 at 8 us
+    assert values["tail_pct"] == pytest.approx(100 * 10 * math.exp(-9), rel=0.01)
+    assert values["return_pct"] == pytest.approx(100 * 8 * math.exp(-7), rel=0.01)
+    assert values["pair_ratio"] == pytest.approx(1 + 11 * math.exp(-10), abs=1e-4)
+    assert values["rise_ns"] == pytest.approx(4 * math.log(9), rel=0.02)
+
+
+def test_shaped_half_gain_and_a_slow_tail(tmp_path):
+    shaper_tables(tmp_path, gain=0.5, slow=0.02)
+    values = dict(measure.shaped(tmp_path))
+    assert values["shaped_gain_mv_fc"] == pytest.approx(0.5, rel=0.02)
+    # 2 % of the peak decaying with 7 us reads 2 e^(-10/7) % at 10 us
+    assert values["tail_pct"] == pytest.approx(2 * math.exp(-10 / 7) + 0.12, rel=0.05)
+    assert values["tail_0p06_pct"] == pytest.approx(values["tail_lo_2p4_pct"], rel=0.01)
+
+
+def test_shaped_second_pulse_read_from_the_first_baseline(tmp_path):
+    shaper_tables(tmp_path, pair=0.9)
+    assert dict(measure.shaped(tmp_path))["pair_ratio"] == pytest.approx(0.9 + 11 * math.exp(-10), abs=1e-3)
+
+
+def test_shaped_rising_output_fails(tmp_path):
+    shaper_tables(tmp_path, gain=-1.0)
+    with pytest.raises(MeasureError):
+        measure.shaped(tmp_path)
+
+
+def test_shaped_drifting_baseline_fails(tmp_path):
+    shaper_tables(tmp_path)
+    table = measure.read_table(tmp_path / "shaped_0p06.txt")
+    rows = [(t, o, s + (0.005 * (1 - t / 20e-9) if t < 20e-9 else 0)) for t, o, s in zip(table["time"], table["v(out)"], table["v(shaped)"])]
+    write_table(tmp_path / "shaped_0p06.txt", ["time", "v(out)", "v(shaped)"], rows)
+    with pytest.raises(MeasureError):
+        measure.shaped(tmp_path)
+
+
+def test_shaped_missing_quarter_range_fails(tmp_path):
+    shaper_tables(tmp_path)
+    (tmp_path / "shaped_lo_2p4.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.shaped(tmp_path)
+
+
+def test_tail_alone(tmp_path):
+    rows = [(t, 0.95 + cr_rc(t, 20e-9, 0.06, slow=0.03)) for t in (index * 5e-9 for index in range(6021))]
+    write_table(tmp_path / "tail.txt", ["time", "v(shaped)"], rows)
+    values = dict(measure.tail(tmp_path))
+    assert values["tail_pct"] == pytest.approx(3 * math.exp(-10 / 7) + 0.12, rel=0.05)
+    assert values["shaped_gain_mv_fc"] == pytest.approx(1.0, rel=0.03)
+    (tmp_path / "tail.txt").write_text("time v(shaped)\n0 0.95\n1e-9 -\n")
+    with pytest.raises(MeasureError):
+        measure.tail(tmp_path)
+
+
+def shaper_loop_tables(path, swap=False):
+    frequency = [10 ** (2 + index / 20) for index in range(141)]
+    for name, pole2 in (("a1", 20e6), ("a2", 60e6)):
+        gain = two_pole(frequency, 1000, 1e4, pole2)
+        if swap and name == "a2":
+            gain = [-value for value in gain]
+        zo, zl = 2e3, 1e5
+        rows_voltage, rows_current = [], []
+        for f, value in zip(frequency, gain):
+            load = -1 / ((value + 1) + zo / zl)
+            injected = 1 / ((value + 1) / zo + 1 / zl)
+            through = -(value + 1) * injected / zo
+            driver = load + 1
+            rows_voltage.append((f, driver.real, driver.imag, load.real, load.imag))
+            rows_current.append((f, through.real, through.imag))
+        write_table(path / f"shaperloop_{name}_voltage.txt", ["frequency", "driver", "driver", "load", "load"], rows_voltage)
+        write_table(path / f"shaperloop_{name}_current.txt", ["frequency", "through", "through"], rows_current)
+
+
+def test_shaperloop_margins(tmp_path):
+    shaper_loop_tables(tmp_path)
+    values = dict(measure.shaperloop(tmp_path))
+    frequency = [10 ** (2 + index / 20) for index in range(141)]
+    for name, pole2 in (("a1", 20e6), ("a2", 60e6)):
+        loop = [value * 1e5 / (1e5 + 2e3) for value in two_pole(frequency, 1000, 1e4, pole2)]
+        assert values[f"pm_{name}_deg"] == pytest.approx(measure.phase_margin(frequency, loop)["margin"], abs=0.01)
+    assert values["pm_a1_deg"] < values["pm_a2_deg"]
+
+
+def test_shaperloop_positive_feedback_fails(tmp_path):
+    shaper_loop_tables(tmp_path, swap=True)
+    with pytest.raises(MeasureError):
+        measure.shaperloop(tmp_path)
+
+
+def test_shaperloop_missing_run_fails(tmp_path):
+    shaper_loop_tables(tmp_path)
+    (tmp_path / "shaperloop_a2_current.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.shaperloop(tmp_path)
+
+
+def noise_raw(path, parts):
+    names = ["v(onoise_total)"] + [name for name, _ in parts]
+    values = [math.sqrt(sum(value ** 2 for _, value in parts))] + [value for _, value in parts]
+    lines = ["Title: noise", "Plotname: Integrated Noise", "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:.9e}"] + [f"\t{value:.9e}" for value in values[1:]]
+    (path / "shapednoise_parts.raw").write_text("\n".join(lines) + "\n")
+
+
+SHAPER_CELLS = """.subckt aegcsa_channel VDD VSS IREF IN OUT FAR BUF_EN INJ0 INJ1 INJ2 INJ3 GAIN_LO
+X0 xamp_y vcm xamp_tail VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 w=10 l=0.5
+X1 OUT vrf IN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+X2 xbias_vbn xbias_vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
+.ends
+.subckt aegcsa_shaper VDD VSS IBIAS VCM VRF OUT SHAPED
+XRS1 RS1 VG VSS sky130_fd_pr__res_high_po_0p35 L=61 mult=1 m=1
+XM21 X2 VI T2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4
++ mult=1 m=1
+.ends
+"""
+
+
+def shapednoise_files(path, parts, total=None, gain=1.0):
+    noise_raw(path, parts)
+    rms = total if total is not None else math.sqrt(sum(value ** 2 for _, value in parts))
+    (path / "shapednoise_total.txt").write_text(f"onoise_total = {rms:.9e}\n")
+    rows = [(t, 0.95 + cr_rc(t, 20e-9, 0.06 * gain)) for t in (index * 5e-9 for index in range(601))]
+    write_table(path / "shapednoise_gain.txt", ["time", "v(shaped)"], rows)
+    (path / "cells.spice").write_text(SHAPER_CELLS)
+
+
+NOISE_PARTS = [("v(onoise_total.m.xdut.x0.msky130_fd_pr__nfet_01v8_lvt)", 60e-6),
+               ("v(onoise_total.m.xdut.x1.msky130_fd_pr__pfet_01v8_lvt)", 30e-6),
+               ("v(onoise_total.m.xdut.x2.msky130_fd_pr__nfet_01v8)", 40e-6),
+               ("v(onoise_total_r.xshaper.xrs1.x0.rbody)", 100e-6),
+               ("v(onoise_total_r.xshaper.xrs1.x0.rhead)", 20e-6),
+               ("v(onoise_total.m.xshaper.xm21.msky130_fd_pr__nfet_01v8_lvt)", 50e-6)]
+
+
+def test_shapednoise_enc_and_groups(tmp_path):
+    shapednoise_files(tmp_path, NOISE_PARTS)
+    values = dict(measure.shapednoise(tmp_path))
+    rms = math.sqrt(sum(value ** 2 for _, value in NOISE_PARTS))
+    assert values["enc_e"] == pytest.approx(rms / 1e12 / 1.602177e-19, rel=0.01)
+    assert values["enc_rs_e"] == pytest.approx(math.hypot(100e-6, 20e-6) / 1e12 / 1.602177e-19, rel=0.01)
+    assert values["enc_csa_pair_e"] == pytest.approx(60e-6 / 1e12 / 1.602177e-19, rel=0.01)
+    assert values["enc_rf_e"] == pytest.approx(30e-6 / 1e12 / 1.602177e-19, rel=0.01)
+    assert values["enc_bias_chain_e"] == pytest.approx(40e-6 / 1e12 / 1.602177e-19, rel=0.01)
+    assert values["enc_a2_e"] == pytest.approx(50e-6 / 1e12 / 1.602177e-19, rel=0.01)
+
+
+def test_shapednoise_half_gain_doubles_the_enc(tmp_path):
+    shapednoise_files(tmp_path, NOISE_PARTS, gain=0.5)
+    rms = math.sqrt(sum(value ** 2 for _, value in NOISE_PARTS))
+    assert dict(measure.shapednoise(tmp_path))["enc_e"] == pytest.approx(rms / 0.5e12 / 1.602177e-19, rel=0.01)
+
+
+def test_shapednoise_parts_short_of_the_total_fail(tmp_path):
+    shapednoise_files(tmp_path, NOISE_PARTS, total=300e-6)
+    with pytest.raises(MeasureError):
+        measure.shapednoise(tmp_path)
+
+
+def test_shapednoise_garbled_raw_fails(tmp_path):
+    shapednoise_files(tmp_path, NOISE_PARTS)
+    text = (tmp_path / "shapednoise_parts.raw").read_text().replace("No. Variables: 7", "No. Variables: 9")
+    (tmp_path / "shapednoise_parts.raw").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.shapednoise(tmp_path)
