@@ -16,15 +16,15 @@ T {rs, 210 kohm, rs cs = 0.85 us, so that ro co and the corners
 keep the peak within 0.7 to 1.4 us} 860 -780 0 0 0.2 0.2 {}
 T {a1, nmos lvt pair with a pmos mirror; a pmos pair left the tail 0.09 v at ss_cold,
 where vdd - vcm is 0.8 v. pair w 40 l 1 at 15 ua a side for its 1/f noise, which reaches
-shaped at the gain of a2. 30 ua tail and 60 ua output stage, 0.1 ma in all; v1 swings
-vcm -0.3 to +0.3 v, 0.2 v or more from either rail at 1.71 v and -40 c.
+shaped at the gain of a2. 30 ua tail and 60 ua output stage, 0.1 ma in all, for v1's
+swing of about 0.3 v either side of vcm at full scale.
 miller 2.5 pf with 4.9 kohm: 75 deg or more in the shaper loop at every corner} 1660 -390 0 0 0.2 0.2 {}
 T {r2i, r2f / r2i = 6.3 puts shaped near 1 mv/fc at tt} 3260 -310 0 0 0.2 0.2 {}
 T {r2f, 233 kohm in six segments, r2f c2f = rs cs} 3260 -910 0 0 0.2 0.2 {}
 T {c2f, four plates equal to cd's;
 one plate would double the kT/C of r2i and r2f} 3660 -330 0 0 0.2 0.2 {}
-T {a2, the same amplifier; its 60 ua sink holds v2 down to 0.2 v,
-code 15 at ss_cold with 0.2 pf of gate load on shaped} 4260 -330 0 0 0.2 0.2 {}
+T {a2, the same amplifier; its 60 ua sink takes v2 from vcm down towards 0.2 v
+(code 15 at ss_cold) with 0.2 pf of gate load on shaped} 4260 -330 0 0 0.2 0.2 {}
 T {ro co, 100 ns low-pass outside a2's loop. a2's output noise runs flat to its
 crossover near 15 mhz, and without this pole it set most of the enc at shaped} 5860 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MB0
