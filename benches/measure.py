@@ -598,15 +598,23 @@ def peakblock(folder, steps=("0.06", "0.2", "0.6", "0.7"), armed=8e-6, start=9e-
               rearm=31.5e-6, hold=20e-6, settle_limit=0.002):
     """Peak detector on its own: step of PEAK over step of SHAPED, droop over the hold,
     PEAK's move under a positive pulse, and the return to the reset level after PD_RST
-    rises. Only 60 to 600 mV go into step_ratio; full scale and beyond are printed apart."""
+    rises. Only 60 to 600 mV go into step_ratio; full scale and beyond are printed apart.
+
+    The step is read from PEAK's armed level just before the pulse, not from its level in
+    reset, because the sink settles PEAK onto the held level's own balance only once PD_RST
+    has fallen. The return is judged against the level in reset."""
     figures = []
     for step in steps:
         table = read_table(folder / f"peakblock_{step}.txt")
         time, peak, shaped = table["time"], table["v(peak)"], table["v(shaped)"]
         tag = step.replace(".", "p")
 
+        high = max(table["v(pd_rst)"])
+        if value_at(time, table["v(pd_rst)"], start - 0.1e-6) > high / 2:
+            raise MeasureError(f"peakblock_{step}: PD_RST is still high just before the pulse")
         baseline = value_at(time, shaped, armed - 0.1e-6)
         reset_level = value_at(time, peak, armed - 0.1e-6)
+        rest = value_at(time, peak, start - 0.1e-6)
         during, low = window(time, shaped, start, lifted - 1e-6)
         extreme = min(low)
         if baseline - extreme < 0.5 * float(step):
@@ -614,14 +622,13 @@ def peakblock(folder, steps=("0.06", "0.2", "0.6", "0.7"), armed=8e-6, start=9e-
         bottom = during[low.index(extreme)]
         held_time = bottom + 1e-6
         held = value_at(time, peak, held_time)
-        ratio = (held - reset_level) / (extreme - baseline)
+        ratio = (held - rest) / (extreme - baseline)
 
         droop = held - value_at(time, peak, held_time + hold)
         before = value_at(time, peak, lifted - 0.1e-6)
         _, lifted_peak = window(time, peak, lifted, lifted + 5e-6)
         move = max((value - before for value in lifted_peak), key=abs)
 
-        high = max(table["v(pd_rst)"])
         rise = crossing(time, table["v(pd_rst)"], high / 2, rearm - 1e-6, time[-1], falling=False)
         offset = [abs(value - reset_level) for value in peak]
         settle = settle_time(time, offset, settle_limit, rise, time[-1])
@@ -630,7 +637,8 @@ def peakblock(folder, steps=("0.06", "0.2", "0.6", "0.7"), armed=8e-6, start=9e-
             figures.append(("step_ratio", ratio))
         figures += [(f"step_ratio_{tag}", ratio), (f"droop_{tag}_mv", 1000 * abs(droop)), ("droop_mv", 1000 * abs(droop)),
                     (f"lift_move_{tag}_mv", 1000 * move), (f"settle_{tag}_us", settle * 1e6), ("settle_us", settle * 1e6),
-                    (f"reset_offset_{tag}_mv", 1000 * (reset_level - baseline))]
+                    (f"reset_offset_{tag}_mv", 1000 * (reset_level - baseline)),
+                    (f"release_drop_{tag}_mv", 1000 * (reset_level - rest))]
     return figures
 
 

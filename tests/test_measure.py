@@ -860,7 +860,8 @@ def test_peakloop_garbled_table_fails(tmp_path):
 
 
 
-def peakblock_tables(path, gain=1.0, droop=50.0, tau=0.3e-6, drop=None, steps=("0.06", "0.2", "0.6", "0.7")):
+def peakblock_tables(path, gain=1.0, droop=50.0, tau=0.3e-6, drop=None, release=0.01, armed_at=8e-6,
+                     steps=("0.06", "0.2", "0.6", "0.7")):
     reset_level = 0.947
     for step in steps:
         height = float(step)
@@ -868,10 +869,12 @@ def peakblock_tables(path, gain=1.0, droop=50.0, tau=0.3e-6, drop=None, steps=("
         for index in range(4001):
             t = index * 10e-9
             shaped = 0.95 - crrc(t, 9e-6, height) + crrc(t, 20e-6, 0.6)
-            pd_rst = 1.8 if t < 8e-6 or t >= 31.5e-6 else 0.0
-            if 8e-6 <= t < 31.5e-6:
+            pd_rst = 1.8 if t < armed_at or t >= 31.5e-6 else 0.0
+            if armed_at <= t < 31.5e-6:
                 lowest = min(lowest, shaped)
-                level = reset_level + gain * (lowest - 0.95) - (droop * (t - 10e-6) if t > 10e-6 else 0.0)
+                settled = release * (1 - math.exp(-(t - armed_at) / 50e-9))
+                level = (reset_level - settled + gain * (lowest - 0.95)
+                         - (droop * (t - 10e-6) if t > 10e-6 else 0.0))
                 held = level
             elif t >= 31.5e-6:
                 level = reset_level - (reset_level - held) * math.exp(-(t - 31.5e-6) / tau)
@@ -891,8 +894,21 @@ def test_peakblock_known_answer(tmp_path):
     assert values["droop_0p2_mv"] == pytest.approx(50 * 20e-6 * 1000, rel=0.01)
     assert abs(values["lift_move_0p6_mv"]) < 0.35
     # the return starts from the held level less the droop up to the edge
-    start = 0.2 + 50 * 21.5e-6
+    start = 0.2 + 0.01 + 50 * 21.5e-6
     assert values["settle_0p2_us"] == pytest.approx(0.3 * math.log(start / 0.002), rel=0.03)
+
+
+def test_peakblock_step_read_from_the_armed_level(tmp_path):
+    peakblock_tables(tmp_path, release=0.02)
+    values = dict(measure.peakblock(tmp_path))
+    assert values["step_ratio_0p06"] == pytest.approx(1.0, abs=0.002)
+    assert values["release_drop_0p06_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_peakblock_still_reset_before_the_pulse_fails(tmp_path):
+    peakblock_tables(tmp_path, armed_at=9.5e-6)
+    with pytest.raises(MeasureError):
+        measure.peakblock(tmp_path)
 
 
 def test_peakblock_half_the_step_reads_half(tmp_path):

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {written by xschem/aegcsa_peak.py from its device table, do not edit here} 40 -620 0 0 0.2 0.2 {}
 T {ibias diode, 8/4 so that its 1/f noise stays small} 240 -160 0 0 0.15 0.15 {}
 T {10 ua to the pmos diode} 660 -160 0 0 0.15 0.15 {}
 T {pmos bias diode, 10 ua} 1080 -160 0 0 0.15 0.15 {}
@@ -27,9 +28,10 @@ T {2 ua for the pull-up and its copy} 1920 -680 0 0 0.15 0.15 {}
 T {reset switch} 2340 -680 0 0 0.15 0.15 {}
 T {pull-up diode} 240 -940 0 0 0.15 0.15 {}
 T {pull-up, 2 ua, recharges ch at 1 v/us} 660 -940 0 0 0.15 0.15 {}
-T {copy of the pull-up into the sink diode, so that the sink
-balances the pull-up with no ota current and reset
-settles where the held level will} 1080 -940 0 0 0.15 0.15 {}
+T {copy into the sink diode, 3/4 of the pull-up on purpose.
+the ota supplies the other 0.5 ua in reset, about two sigma
+of the mismatch, so once pd_rst falls the sink brings ch down to
+the level at which the ota current is zero, as at a peak} 1080 -940 0 0 0.15 0.15 {}
 T {keeps the pull-up gates at vdd while armed} 1500 -940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN0
 L=4
@@ -264,7 +266,7 @@ C {devices/lab_pin.sym} 640 -910 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 640 -880 0 1 {name=l78 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -880 0 0 {name=MP11
 L=4
-W=2
+W=1.5
 nf=1
 mult=1
 model=pfet_01v8

@@ -12,4 +12,5 @@ pull-up devices at W 2 / L 4. Four times the area (sink pair W 2 / L 2, pull-up 
 spread (0.954 to 1.109 at 60 mV) but raised the ss_hot ratio at 60 mV from 1.012 to 1.033, because the larger
 diode's gate charge is copied onto Ch each time the sink turns off.
 
-Not fixed yet. The 60 mV row is met at the four corners without mismatch only.
+Fixed by a copy of 3/4 of the pull-up and a step read from the armed level after PD_RST falls
+(peak-reset-balance.md). The same ten samples now give 0.981 to 0.989 at 60 mV.
