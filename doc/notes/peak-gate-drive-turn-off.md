@@ -14,3 +14,7 @@ integrator and the sink's current follows the error with no memory. The loop is 
 follower's offset and its level-dependent error are inside it. The static error in reset, the pull-up's current
 over the OTA's transconductance, is removed by a copy of the pull-up current fed into the sink diode, so that
 the sink balances the pull-up with no OTA current, as it ends every hold.
+
+The copy was later made three quarters of the pull-up, so that the OTA supplies the rest in reset and brings Ch
+to its zero-current level once PD_RST falls (peak-reset-balance.md). An equal copy left the reset level at the
+mercy of its mismatch.
