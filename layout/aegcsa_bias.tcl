@@ -138,36 +138,38 @@ hwire m2 0 $iref_x $shift_n_y 0.13
 
 # n-well with its tap ring and a rail between the mirror row and the replica array
 set well_left 3.1
-set well_right 24.2
+set well_right 27.8
 set well_bottom 18.0
 set well_top 38.4
 paint_um nwell $well_left $well_bottom $well_right $well_top
-tap nsd nsc 3.3 18.2 24.0 18.8
-tap nsd nsc 3.3 37.6 24.0 38.2
+tap nsd nsc 3.3 18.2 27.6 18.8
+tap nsd nsc 3.3 37.6 27.6 38.2
 tap nsd nsc 3.3 18.2 3.9 38.2
-tap nsd nsc 23.4 18.2 24.0 38.2
-tap nsd nsc 3.3 24.3 24.0 24.9
+tap nsd nsc 27.0 18.2 27.6 38.2
+tap nsd nsc 3.3 24.3 27.6 24.9
 
-# pmos mirror as dummy MP2 MP1 MP3 dummy, the reference in the middle, and a
-# cascode at each end
+# pmos mirror as dummy MP2 MP4 MP1 MP5 MP3 dummy, each pair of outputs
+# symmetric about the reference, with the cascodes at the ends
 set mirror_y 21.7
-set mirror_x {7.75 9.75 11.75 13.75 15.75 17.75 19.75}
-foreach x $mirror_x name {MP2C DUMMY3 MP2 MP1 MP3 DUMMY4 MP3C} {
+set mirror_x {5.75 7.75 9.75 11.75 13.75 15.75 17.75 19.75 21.75 23.75 25.75}
+foreach x $mirror_x name {MP2C DUMMY3 MP2 MP4 MP1 MP5 MP3 DUMMY4 MP3C MP4C MP5C} {
     place $mirror_cell $name $x $mirror_y 0 $mirror_shift
 }
-foreach i {1 5} {
+foreach i {1 7} {
     set x [lindex $mirror_x $i]
     paint_um m1 [expr {$x - 0.76}] [expr {$mirror_y - 2.435}] [expr {$x + 0.76}] 24.4
 }
-foreach i {2 3 4} {
+foreach i {2 3 4 5 6} {
     set x [expr {[lindex $mirror_x $i] - 0.645}]
     paint_um m1 [expr {$x - 0.115}] [expr {$mirror_y + 1.9}] [expr {$x + 0.115}] 24.4
 }
 
 # vbp: reference drain and the three mirror gates, up from the rp head on metal3
 set mp2_x [lindex $mirror_x 2]
-set mp1_x [lindex $mirror_x 3]
-set mp3_x [lindex $mirror_x 4]
+set mp4_x [lindex $mirror_x 3]
+set mp1_x [lindex $mirror_x 4]
+set mp5_x [lindex $mirror_x 5]
+set mp3_x [lindex $mirror_x 6]
 paint_um m1 [expr {$mp2_x - 0.48}] [expr {$mirror_y - 2.435}] [expr {$mp3_x + 0.48}] [expr {$mirror_y - 2.205}]
 paint_um m1 [expr {$mp1_x + 0.53}] [expr {$mirror_y - 2.435}] [expr {$mp1_x + 0.76}] [expr {$mirror_y - 1.9}]
 set vbp_x 3.8
@@ -182,10 +184,13 @@ via1 [expr {$mp1_x + 0.645}] $vbp_y
 
 # vbpc: cascode gates, nmos cascode drain and the rp head
 set cascode_p_left [lindex $mirror_x 0]
-set cascode_p_right [lindex $mirror_x 6]
+set cascode_p_right [lindex $mirror_x 8]
+set cascode_shaper [lindex $mirror_x 9]
+set cascode_peak [lindex $mirror_x 10]
 set vbpc_y [expr {$mirror_y - 2.5}]
-via1 $cascode_p_left $vbpc_y
-via1 $cascode_p_right $vbpc_y
+foreach x [list $cascode_p_left $cascode_p_right $cascode_shaper $cascode_peak] {
+    via1 $x $vbpc_y
+}
 set vbpc_x 26.2
 hwire m2 $cascode_p_left $vbpc_x $vbpc_y 0.13
 via1 [expr {$cascode_x + 0.395}] 15.6
@@ -193,14 +198,15 @@ vwire m2 [expr {$cascode_x + 0.395}] 15.6 $vbpc_y 0.14
 via1 $vbpc_x $shift_p_y
 vwire m2 $vbpc_x $shift_p_y $vbpc_y 0.14
 
-# ps2 and ps3, mirror drains to cascode sources
+# ps2 to ps5, mirror drains to cascode sources, one track each where they overlap
 set source_y [expr {$mirror_y + 0.8}]
-foreach {mirror cascode} [list $mp2_x $cascode_p_left $mp3_x $cascode_p_right] {
+foreach {mirror cascode y} [list $mp2_x $cascode_p_left $source_y $mp3_x $cascode_p_right $source_y \
+        $mp4_x $cascode_shaper [expr {$mirror_y + 1.4}] $mp5_x $cascode_peak [expr {$mirror_y - 0.2}]] {
     set from [expr {$mirror + 0.645}]
     set to [expr {$cascode + ($cascode < $mirror ? 0.645 : -0.645)}]
-    via1 $from $source_y
-    via1 $to $source_y
-    hwire m2 $from $to $source_y 0.13
+    via1 $from $y
+    via1 $to $y
+    hwire m2 $from $to $y 0.13
 }
 
 # mirror outputs to the west edge
@@ -210,6 +216,14 @@ via1 [expr {$cascode_p_left - 0.645}] $ibamp_y
 hwire m2 0 [expr {$cascode_p_left - 0.645}] $ibamp_y 0.13
 via1 [expr {$cascode_p_right + 0.645}] $ibbuf_y
 hwire m2 0 [expr {$cascode_p_right + 0.645}] $ibbuf_y 0.13
+
+# outputs for the next stage to the east edge, under the vcm capacitor
+set ibsh_y [expr {$mirror_y + 0.5}]
+set ibpk_y [expr {$mirror_y - 1.0}]
+via1 [expr {$cascode_shaper + 0.645}] $ibsh_y
+hwire m2 [expr {$cascode_shaper + 0.645}] $width $ibsh_y 0.13
+via1 [expr {$cascode_peak + 0.645}] $ibpk_y
+hwire m2 [expr {$cascode_peak + 0.645}] $width $ibpk_y 0.13
 
 # rf replica and vcm filter, 24 separate devices of the rf size in four rows of six.
 # MF0 to MF3 close the first row, so the filter ends next to the capacitor.
@@ -310,6 +324,8 @@ pin IBAMP m2 4 0 [expr {$ibamp_y - 0.13}] 0.4 [expr {$ibamp_y + 0.13}]
 pin IBBUF m2 5 0 [expr {$ibbuf_y - 0.13}] 0.4 [expr {$ibbuf_y + 0.13}]
 pin VCM m4 6 26.4 [expr {$first_row - 0.3}] 27.0 [expr {$first_row + 0.3}]
 pin VRF m2 7 0 [expr {$sink_y - 0.13}] 0.4 [expr {$sink_y + 0.13}]
+pin IBSH m2 8 [expr {$width - 0.4}] [expr {$ibsh_y - 0.13}] $width [expr {$ibsh_y + 0.13}]
+pin IBPK m2 9 [expr {$width - 0.4}] [expr {$ibpk_y - 0.13}] $width [expr {$ibpk_y + 0.13}]
 
 # full drc, then write
 select top cell

@@ -24,7 +24,25 @@ T {rf-sized pmos, 40 mohm vcm filter} 2230 -450 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -330 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -210 0 0 0.2 0.2 {}
 T {4 pf, 1 khz corner with mf0 to mf3} 2235 -80 0 0 0.2 0.2 {}
+T {mirror to the shaper, the same copy as the amplifier's} 970 -970 0 0 0.2 0.2 {}
+T {mirror to the peak detector, the same copy as the amplifier's} 1290 -970 0 0 0.2 0.2 {}
 N 60 -680 1580 -680 {lab=VDD}
+N 960 -900 960 -940 {lab=VDD}
+N 920 -870 880 -870 {lab=VBP}
+N 960 -870 1000 -870 {lab=VDD}
+N 960 -840 960 -780 {lab=PS4}
+N 920 -750 880 -750 {lab=VBPC}
+N 960 -750 1000 -750 {lab=VDD}
+N 960 -720 960 -700 {lab=IBSH}
+N 960 -700 1080 -700 {lab=IBSH}
+N 1280 -900 1280 -940 {lab=VDD}
+N 1240 -870 1200 -870 {lab=VBP}
+N 1280 -870 1320 -870 {lab=VDD}
+N 1280 -840 1280 -780 {lab=PS5}
+N 1240 -750 1200 -750 {lab=VBPC}
+N 1280 -750 1320 -750 {lab=VDD}
+N 1280 -720 1280 -700 {lab=IBPK}
+N 1280 -700 1400 -700 {lab=IBPK}
 N 60 40 2220 40 {lab=VSS}
 N 120 -440 320 -440 {lab=IREF}
 N 320 -440 320 -390 {lab=IREF}
@@ -280,3 +298,49 @@ C {devices/lab_pin.sym} 2260 -360 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 2220 -300 0 0 {name=l39 lab=VF3}
 C {devices/lab_pin.sym} 2140 -240 0 0 {name=l40 lab=VRF}
 C {devices/lab_pin.sym} 2260 -240 0 1 {name=l41 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -870 0 0 {name=MP4
+L=1
+W=4
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -750 0 0 {name=MP4C
+L=1
+W=4
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -870 0 0 {name=MP5
+L=1
+W=4
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -750 0 0 {name=MP5C
+L=1
+W=4
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 -940 0 0 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 880 -870 0 0 {name=l43 lab=VBP}
+C {devices/lab_pin.sym} 1000 -870 0 1 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 960 -810 0 0 {name=l45 lab=PS4}
+C {devices/lab_pin.sym} 880 -750 0 0 {name=l46 lab=VBPC}
+C {devices/lab_pin.sym} 1000 -750 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 1280 -940 0 0 {name=l48 lab=VDD}
+C {devices/lab_pin.sym} 1200 -870 0 0 {name=l49 lab=VBP}
+C {devices/lab_pin.sym} 1320 -870 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 1280 -810 0 0 {name=l51 lab=PS5}
+C {devices/lab_pin.sym} 1200 -750 0 0 {name=l52 lab=VBPC}
+C {devices/lab_pin.sym} 1320 -750 0 1 {name=l53 lab=VDD}
+C {devices/opin.sym} 1080 -700 0 0 {name=p8 lab=IBSH}
+C {devices/opin.sym} 1400 -700 0 0 {name=p9 lab=IBPK}
