@@ -11,7 +11,7 @@ vdd VDD 0 {vdd}
 iref VDD IREF 10u
 
 * channel blocks
-xbias VDD 0 IREF IBAMP IBBUF VCM VRF aegcsa_bias
+xbias VDD 0 IREF IBAMP IBBUF VCM VRF 0 0 aegcsa_bias
 xamp VDD 0 IBAMP VCM IN AMPOUT GAIN_LO aegcsa_amp
 xfeedback VDD 0 IN OUT VRF GAIN_LO aegcsa_feedback
 xbuffer VDD 0 IBBUF IN VCM BUFOUT FAR EN aegcsa_buffer

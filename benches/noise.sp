@@ -9,7 +9,7 @@ vdd VDD 0 {vdd}
 iref VDD IREF 10u
 
 * channel
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO VCM VRF 0 0 aegcsa_channel
 vbufen ENP 0 {vdd}
 renable ENP EN 1k
 vgain GAINP 0 {vdd*lo}

@@ -10,7 +10,7 @@ iref VDD IREF 10u
 
 * channel, static logic through the pad resistance
 * with toggle set, GAIN_LO leaves its level at 5 us and comes back at 125 us, 5 ns edges
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO VCM VRF 0 0 aegcsa_channel
 vbufen ENP 0 {vdd}
 renable ENP EN 1k
 vgain GAINP 0 pwl(0 {vdd*lo} 5u {vdd*lo} 5.005u {vdd*abs(lo-toggle)} 125u {vdd*abs(lo-toggle)} 125.005u {vdd*lo})

@@ -7,7 +7,7 @@ vdd VDD 0 {vdd}
 iref VDD IREF 10u
 
 * channel, bootstrap on
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 VCM VRF 0 0 aegcsa_channel
 vbufen ENP 0 {vdd}
 renable ENP EN 1k
 cload OUT 0 2p

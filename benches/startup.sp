@@ -8,7 +8,7 @@ vdd VDD 0 pwl(0 0 10u {vdd})
 iref VDD IREF pwl(0 0 10u 0 20u 10u)
 
 * channel
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 VCM VRF 0 0 aegcsa_channel
 renable VDD EN 1k
 cload OUT 0 2p
 

@@ -9,7 +9,7 @@ vdd VDD 0 dc {vdd} ac 1 pwl(0 {vdd} 10u {vdd} 10.01u {vdd + dstep})
 iref VDD IREF 10u
 
 * channel, bootstrap on; the static pin follows the supply
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 VCM VRF 0 0 aegcsa_channel
 renable VDD EN 1k
 cload OUT 0 2p
 
@@ -25,7 +25,7 @@ set wr_vecnames
 
 * gain from vdd to out and to vcm
 ac dec 20 1k 10meg
-let vcm = v(xdut.vcm)
+let vcm = v(vcm)
 wrdata supply_ac.txt v(out) vcm
 
 * out's move within 30 us of the step

@@ -27,7 +27,7 @@ rinj2 INJD2 INJ2 1k
 rinj3 INJD3 INJ3 1k
 
 * channel
-xdut VDD 0 IREF IN OUT FAR EN INJ0 INJ1 INJ2 INJ3 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN INJ0 INJ1 INJ2 INJ3 0 VCM VRF 0 0 aegcsa_channel
 renable VDD EN 1k
 cload OUT 0 2p
 

@@ -11,7 +11,7 @@ vbufen ENP 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 410u 0 410.005u {vdd})
 renable ENP EN 1k
 
 * channel
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 VCM VRF 0 0 aegcsa_channel
 cload OUT 0 2p
 
 * detector, 0.6 pC at 110 us (disabled) and 515 us (enabled)

@@ -7,17 +7,11 @@ file delete -force aegcsa_channel.mag
 load aegcsa_channel -force
 catch {cellname delete (UNNAMED)}
 
-proc paint_um {layer x1 y1 x2 y2} {
-    set left [format %.3f [expr {min($x1, $x2)}]]
-    set right [format %.3f [expr {max($x1, $x2)}]]
-    set bottom [format %.3f [expr {min($y1, $y2)}]]
-    set top [format %.3f [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
+source [file join [file dirname [info script]] procs.tcl]
 
-# each leaf keeps its origin and orientation, so that a wire inside a leaf can
-# be written in that leaf's own coordinates
+# placement keeps each leaf's origin and orientation, which the shared place of
+# the bias block does not, so that a wire inside a leaf can be written in that
+# leaf's own coordinates
 proc place {cell name x y orientation} {
     box 0 0 0 0
     getcell $cell $orientation child 0 0 parent [format %.3f $x]um [format %.3f $y]um
@@ -40,66 +34,6 @@ proc local {cell layer x1 y1 x2 y2} {
     lassign [at $cell $x1 $y1] a b
     lassign [at $cell $x2 $y2] c d
     paint_um $layer $a $b $c $d
-}
-
-# single vias: the lower metal runs long along the axis given and the upper one
-# across it, each reaching 0.03 um past the cut on its long axis
-proc pad {layer x y along long short} {
-    if {$along eq "x"} {
-        paint_um $layer [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
-    } else {
-        paint_um $layer [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
-    }
-}
-
-proc across {along} {
-    expr {$along eq "x" ? "y" : "x"}
-}
-
-proc via1 {x y {along y}} {
-    pad m1 $x $y $along 0.16 0.13
-    pad m2 $x $y [across $along] 0.16 0.13
-    pad via1 $x $y x 0.13 0.13
-}
-
-proc via2 {x y {along x}} {
-    pad m2 $x $y $along 0.19 0.14
-    pad m3 $x $y x 0.165 0.165
-    pad via2 $x $y x 0.14 0.14
-}
-
-proc via3 {x y {along x}} {
-    pad m3 $x $y $along 0.19 0.16
-    pad m4 $x $y x 0.165 0.165
-    pad via3 $x $y x 0.16 0.16
-}
-
-# metal3 between a via2 and a via3 at one spot, large enough for its minimum area
-proc via23 {x y {along x}} {
-    via2 $x $y $along
-    via3 $x $y x
-    pad m3 $x $y x 0.25 0.25
-}
-
-# via stack from metal lower to metal upper on 0.7 um pads, where there is room
-proc stack {x y lower upper} {
-    set vias {via1 via2 via3}
-    for {set level $lower} {$level <= $upper} {incr level} {
-        paint_um metal$level [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    }
-    for {set level $lower} {$level < $upper} {incr level} {
-        paint_um [lindex $vias [expr {$level - 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
-# straight wire of the given width between two points on one axis
-proc wire {layer x1 y1 x2 y2 width} {
-    set half [expr {$width / 2.0}]
-    if {$x1 == $x2} {
-        paint_um $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
-    } else {
-        paint_um $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
-    }
 }
 
 proc pin {name layer x1 y1 x2 y2 index class use} {
@@ -307,6 +241,34 @@ lassign [at aegcsa_amp 0 13.0] x y
 wire m2 $x [expr {$gain_y - 0.15}] $x $y 0.3
 wire m2 72.5 $gain_y $width $gain_y 0.3
 
+# VRF, VCM and the next stage's currents leave by the north edge at its east
+# end, away from the INJ lines and FAR. VRF runs on from the channel's VRF
+# track and goes up to metal4 before the VDD trunk.
+set vrf_north_x 121.8
+set vcm_north_x 123.0
+set ibsh_north_x 124.8
+set ibpk_north_x 125.5
+wire m3 $vrf_x $vrf_y 117.5 $vrf_y 0.3
+via3 117.5 $vrf_y
+wire m4 117.5 $vrf_y $vrf_north_x $vrf_y 0.3
+wire m4 $vrf_north_x [expr {$vrf_y - 0.15}] $vrf_north_x $height 0.3
+
+# VCM off the top edge of the filter capacitor's plate
+lassign [at aegcsa_bias 72.2 49.0] x y
+paint_um m4 $x $y [expr {$vcm_north_x + 0.2}] [expr {$y + 0.6}]
+wire m4 $vcm_north_x $y $vcm_north_x $height 0.4
+
+# IBSH and IBPK from the bias block's east edge, each through a metal3 pad
+# drawn tall, so that it keeps clear of the capacitor and of the VSS trunk
+foreach {name x} [list IBSH $ibsh_north_x IBPK $ibpk_north_x] local_y {22.2 20.7} {
+    lassign [at aegcsa_bias 74.6 $local_y] x0 y
+    paint_um m2 $x0 [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
+    via2 $x $y y
+    paint_um m3 [expr {$x - 0.165}] [expr {$y - 0.4}] [expr {$x + 0.165}] [expr {$y + 0.4}]
+    via3 $x $y y
+    wire m4 $x [expr {$y - 0.165}] $x $height 0.3
+}
+
 # INJ0 to INJ3 straight out to the west edge
 foreach bit {0 1 2 3} left {-4.845 1.245 10.125 24.585} {
     lassign [at aegcsa_inject [expr {$left + 0.14}] -1.4] x y
@@ -326,6 +288,10 @@ foreach bit {0 1 2 3} {
     pin INJ$bit m2 0 [expr {$inj_y($bit) - 0.14}] 1.0 [expr {$inj_y($bit) + 0.14}] [expr {8 + $bit}] input signal
 }
 pin GAIN_LO m2 [expr {$width - 1.0}] [expr {$gain_y - 0.15}] $width [expr {$gain_y + 0.15}] 12 input signal
+pin VCM m4 [expr {$vcm_north_x - 0.2}] [expr {$height - 1.0}] [expr {$vcm_north_x + 0.2}] $height 13 output analog
+pin VRF m4 [expr {$vrf_north_x - 0.15}] [expr {$height - 1.0}] [expr {$vrf_north_x + 0.15}] $height 14 output analog
+pin IBSH m4 [expr {$ibsh_north_x - 0.15}] [expr {$height - 1.0}] [expr {$ibsh_north_x + 0.15}] $height 15 output analog
+pin IBPK m4 [expr {$ibpk_north_x - 0.15}] [expr {$height - 1.0}] [expr {$ibpk_north_x + 0.15}] $height 16 output analog
 
 # full drc, then the cell, its gds and its lef. Only the top cell is saved, so
 # the leaves and their devices keep the files that their own scripts wrote.

@@ -12,6 +12,10 @@ module aegcsa_channel (
     input  wire INJ1,
     input  wire INJ2,
     input  wire INJ3,
-    input  wire GAIN_LO
+    input  wire GAIN_LO,
+    output wire VCM,
+    output wire VRF,
+    output wire IBSH,
+    output wire IBPK
 );
 endmodule

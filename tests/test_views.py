@@ -54,7 +54,7 @@ def test_view_matches_the_netlist():
 # the view with one port renamed, one left out, and two swapped
 MUTATIONS = [
     ("    input  wire INJ2,\n", "    input  wire INJ_2,\n"),
-    ("    input  wire INJ3,\n    input  wire GAIN_LO\n", "    input  wire INJ3\n"),
+    ("    input  wire INJ3,\n    input  wire GAIN_LO,\n", "    input  wire INJ3,\n"),
     ("    inout  wire IN,\n    output wire OUT,\n", "    output wire OUT,\n    inout  wire IN,\n"),
 ]
 
