@@ -42,7 +42,7 @@ netlists. IN runs as one metal4 bus between the two rows of blocks, with VSS on 
 |---|---|
 | West | INJ0 to INJ3 (metal2), IN (metal4), FAR (metal3, 8 um wide) |
 | South | IREF, BUF_EN (metal3) |
-| North | OUT, VDD (metal3) |
+| North | OUT, VDD (metal3), VRF, VCM, IBSH, IBPK (metal4) |
 | East | VSS (metal3), GAIN_LO (metal2) |
 
 ![aegcsa_channel](doc/aegcsa_channel_layout.png)
@@ -235,6 +235,9 @@ These budgets bind no row of the specification. Each is stated as built, with th
 | BUF_EN | in | static logic, low disables the bootstrap and holds FAR at VCM |
 | INJ0 to INJ3 | in | logic from the sequencer, a rising bit injects 2^i x 21.8 fF x VDD into IN |
 | GAIN_LO | in | static logic, high selects the quarter gain (0.24 to 2.4 pC), low the specification's range |
+| VCM | out | the common-mode reference, for the next stage only; no DC load |
+| VRF | out | Rf's gate bias, for the next stage's pole-zero devices only; no DC load |
+| IBSH, IBPK | out | bias currents of the shaper and the peak detector, 6.4 to 7.0 uA each sourced out of the pin into a diode to VSS (bias bench of the aegcsa_bias configuration, extracted, four corners) |
 
 ## Use
 

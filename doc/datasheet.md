@@ -47,6 +47,9 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 | BUF_EN | in | static 1.8 V logic, high enables the bootstrap, low holds FAR at VCM |
 | INJ0 to INJ3 | in | 1.8 V logic from the sequencer, a rising INJi injects 2^i x 21.8 fF x VDD into IN |
 | GAIN_LO | in | static 1.8 V logic, high selects the quarter gain (0.24 to 2.4 pC), low the specification's range |
+| VCM | out | the common-mode reference, for the next stage only; no DC load |
+| VRF | out | Rf's gate bias, for the next stage's pole-zero devices only; no DC load |
+| IBSH, IBPK | out | bias currents of the shaper and the peak detector, 6.4 to 7.0 uA each sourced out of the pin into a diode to VSS (bias bench of the aegcsa_bias configuration, extracted, four corners) |
 
 | Sequencer port | Direction | Function |
 |---|---|---|
@@ -300,7 +303,7 @@ supplies included, for chip-level netlists.
 |---|---|
 | West | INJ0 to INJ3 (metal2), IN (metal4), FAR (metal3) |
 | South | IREF, BUF_EN (metal3) |
-| North | OUT, VDD (metal3) |
+| North | OUT, VDD (metal3), VRF, VCM, IBSH, IBPK (metal4) |
 | East | VSS (metal3), GAIN_LO (metal2) |
 
 The parasitic capacitance that Magic extracts on IN, read from the flat extraction of the aegcsa_channel
