@@ -10,7 +10,7 @@ CSA's share as 948.5 e. Three NMOS of W 2 um and L 0.5 um carried 62 % of its sq
 | MB, buffer tail diode | IB | 20.4 % | 428 |
 | MN1, mirror device | NS1 | 17.4 % | 396 |
 
-The amplifier's tail diode, on the same chain, gave 19 e, so the chain's noise reaches OUT through the buffer's
+At ss_hot the same run gave 987 e, with the three devices at 55 %. The amplifier's tail diode, on the same chain, gave 19 e at tt, so the chain's noise reaches OUT through the buffer's
 tails, which copy MB 90 times.
 
 Cause: the reference and its copies have 1 um2 of gate each, and the buffer multiplies their current noise by its
