@@ -740,7 +740,7 @@ def tail(folder, edge=20e-9, charge=0.06e-12):
 
 # Blocks of the noise breakdown at SHAPED. Channel devices are the flat extraction's X
 # numbers, so they are told apart by the nets of their terminals (drain, gate, source).
-NOISE_INSTANCES = {"xdut": "channel", "xbiasshaper": "references", "xshaper": "shaper"}
+NOISE_BLOCKS = {"xchannel": "channel", "xshaper": "shaper", "xpeak": "peak"}
 BIAS_CHAIN_NETS = {"ibamp", "ibbuf", "iref"}
 
 
@@ -830,18 +830,17 @@ def noise_parts(path):
 
 
 def noise_groups(parts, cells):
-    """Noise power by group of devices, for the instances of the bench."""
+    """Noise power by group of devices, for the frontend's instances in the bench."""
     groups = {}
     for instance, value in parts.items():
-        top, _, device = instance.partition(".")
-        block = NOISE_INSTANCES.get(top)
-        if block is None or not device:
+        words = instance.split(".")
+        block = NOISE_BLOCKS.get(words[1]) if len(words) > 2 and words[0] == "xdut" else None
+        if block is None:
             raise MeasureError(f"noise of {instance}, which the breakdown does not know")
-        cell = {"channel": "aegcsa_channel", "references": "aegcsa_bias", "shaper": "aegcsa_shaper"}[block]
-        nets = cells.get(cell, {}).get(device.split(".")[0])
+        nets = cells.get(f"aegcsa_{block}", {}).get(words[2])
         if nets is None:
-            raise MeasureError(f"no device {device} in {cell}")
-        group = "references" if block == "references" else channel_group(nets) if block == "channel" else shaper_group(nets)
+            raise MeasureError(f"no device {words[2]} in aegcsa_{block}")
+        group = channel_group(nets) if block == "channel" else shaper_group(nets) if block == "shaper" else "peak"
         groups[group] = groups.get(group, 0.0) + value ** 2
     return groups
 

@@ -1,6 +1,6 @@
 * aegcsa shaper, OUT and SHAPED with the shaper as OUT's only load, both gain ranges
 
-.include spice/aegcsa_channel.spice
+.include spice/aegcsa_frontend.spice
 
 .param qamp=30u qpair=0 lo=0
 
@@ -8,23 +8,16 @@
 vdd VDD 0 {vdd}
 iref VDD IREF 10u
 
-* channel, static logic through the pad resistance, no load on OUT but the shaper
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO aegcsa_channel
+* frontend, static logic through the pad resistance, OUT loaded by the shaper alone
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 GAIN_LO SHAPED PEAK PDRST aegcsa_frontend
 vbufen ENP 0 {vdd}
 renable ENP EN 1k
 vgain GAINP 0 {vdd*lo}
 rgain GAINP GAIN_LO 1k
 
-* shaper references from a bias block of its own, until the channel exports VCM, VRF and IBSH
-xbiasshaper VDD 0 IREFSH IBAMPSH IBBUFSH VCM VRF aegcsa_bias
-irefshaper VDD IREFSH 10u
-vibampsh IBAMPSH 0 0.6
-vibbufsh IBBUFSH 0 0.6
-ibias VDD IBIAS 10u
-
-* shaper, with the peak detector's gate load on SHAPED
-xshaper VDD 0 IBIAS VCM VRF OUT SHAPED aegcsa_shaper
-cshaped SHAPED 0 0.2p
+* peak detector armed, PEAK loaded as by an adc
+rpdrst PDRST 0 1k
+cpeak PEAK 0 2p
 
 * detector, one charge at 20 ns and, for the pair, a second one 10 us later
 cdetector F IN 10p

@@ -1085,7 +1085,7 @@ def noise_raw(path, parts):
     (path / "shapednoise_parts.raw").write_text("\n".join(lines) + "\n")
 
 
-SHAPER_CELLS = """.subckt aegcsa_channel VDD VSS IREF IN OUT FAR BUF_EN INJ0 INJ1 INJ2 INJ3 GAIN_LO
+SHAPER_CELLS = """.subckt aegcsa_channel VDD VSS IREF IN OUT FAR BUF_EN INJ0 INJ1 INJ2 INJ3 GAIN_LO VCM VRF IBSH IBPK
 X0 xamp_y vcm xamp_tail VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 w=10 l=0.5
 X1 OUT vrf IN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 X2 xbias_vbn xbias_vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
@@ -1094,6 +1094,9 @@ X2 xbias_vbn xbias_vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XRS1 RS1 VG VSS sky130_fd_pr__res_high_po_0p35 L=61 mult=1 m=1
 XM21 X2 VI T2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4
 + mult=1 m=1
+.ends
+.subckt aegcsa_peak VDD VSS IBIAS SHAPED PD_RST PEAK
+XM5 X SHAPED T VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=10
 .ends
 """
 
@@ -1107,12 +1110,13 @@ def shapednoise_files(path, parts, total=None, gain=1.0):
     (path / "cells.spice").write_text(SHAPER_CELLS)
 
 
-NOISE_PARTS = [("v(onoise_total.m.xdut.x0.msky130_fd_pr__nfet_01v8_lvt)", 60e-6),
-               ("v(onoise_total.m.xdut.x1.msky130_fd_pr__pfet_01v8_lvt)", 30e-6),
-               ("v(onoise_total.m.xdut.x2.msky130_fd_pr__nfet_01v8)", 40e-6),
-               ("v(onoise_total_r.xshaper.xrs1.x0.rbody)", 100e-6),
-               ("v(onoise_total_r.xshaper.xrs1.x0.rhead)", 20e-6),
-               ("v(onoise_total.m.xshaper.xm21.msky130_fd_pr__nfet_01v8_lvt)", 50e-6)]
+NOISE_PARTS = [("v(onoise_total.m.xdut.xchannel.x0.msky130_fd_pr__nfet_01v8_lvt)", 60e-6),
+               ("v(onoise_total.m.xdut.xchannel.x1.msky130_fd_pr__pfet_01v8_lvt)", 30e-6),
+               ("v(onoise_total.m.xdut.xchannel.x2.msky130_fd_pr__nfet_01v8)", 40e-6),
+               ("v(onoise_total_r.xdut.xshaper.xrs1.x0.rbody)", 100e-6),
+               ("v(onoise_total_r.xdut.xshaper.xrs1.x0.rhead)", 20e-6),
+               ("v(onoise_total.m.xdut.xshaper.xm21.msky130_fd_pr__nfet_01v8_lvt)", 50e-6),
+               ("v(onoise_total.m.xdut.xpeak.xm5.msky130_fd_pr__pfet_01v8_lvt)", 10e-6)]
 
 
 def test_shapednoise_enc_and_groups(tmp_path):
@@ -1125,6 +1129,7 @@ def test_shapednoise_enc_and_groups(tmp_path):
     assert values["enc_rf_e"] == pytest.approx(30e-6 / 1e12 / 1.602177e-19, rel=0.01)
     assert values["enc_bias_chain_e"] == pytest.approx(40e-6 / 1e12 / 1.602177e-19, rel=0.01)
     assert values["enc_a2_e"] == pytest.approx(50e-6 / 1e12 / 1.602177e-19, rel=0.01)
+    assert values["enc_peak_e"] == pytest.approx(10e-6 / 1e12 / 1.602177e-19, rel=0.01)
 
 
 def test_shapednoise_half_gain_doubles_the_enc(tmp_path):
@@ -1141,7 +1146,7 @@ def test_shapednoise_parts_short_of_the_total_fail(tmp_path):
 
 def test_shapednoise_garbled_raw_fails(tmp_path):
     shapednoise_files(tmp_path, NOISE_PARTS)
-    text = (tmp_path / "shapednoise_parts.raw").read_text().replace("No. Variables: 7", "No. Variables: 9")
+    text = (tmp_path / "shapednoise_parts.raw").read_text().replace("No. Variables: 8", "No. Variables: 9")
     (tmp_path / "shapednoise_parts.raw").write_text(text)
     with pytest.raises(MeasureError):
         measure.shapednoise(tmp_path)
