@@ -7,9 +7,9 @@
 
 .param height=0.2 vcm=0.95 tau=1u start=9u lift=0.6 lifted=20u rearm=31.5u
 
-* supplies and bias
+* supplies, and the bias block's IBPK current
 vdd VDD 0 {vdd}
-ibias VDD IBIAS 10u
+ibias VDD IBIAS 6.7u
 
 * detector
 xdut VDD 0 IBIAS SHAPED PD_RST PEAK aegcsa_peak

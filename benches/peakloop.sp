@@ -16,9 +16,9 @@
 
 .param level=0.95 reset=0 track=0.5u
 
-* supplies and bias
+* supplies, and the bias block's IBPK current
 vdd VDD 0 {vdd}
-ibias VDD IBIAS 10u
+ibias VDD IBIAS 6.7u
 
 * detector
 xdut VDD 0 IBIAS SHAPED PD_RST PEAK aegcsa_peak

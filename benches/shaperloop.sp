@@ -11,20 +11,14 @@ vdd VDD 0 {vdd}
 iref VDD IREF 10u
 
 * channel, bootstrap on, default range, OUT loaded by the shaper only
-xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 aegcsa_channel
+xdut VDD 0 IREF IN OUT FAR EN 0 0 0 0 0 VCM VRF IBSH IBPK aegcsa_channel
 vbufen ENP 0 {vdd}
 renable ENP EN 1k
 
-* shaper references from a bias block of its own, until the channel exports VCM, VRF and IBSH
-xbiasshaper VDD 0 IREFSH IBAMPSH IBBUFSH VCM VRF aegcsa_bias
-irefshaper VDD IREFSH 10u
-vibampsh IBAMPSH 0 0.6
-vibbufsh IBBUFSH 0 0.6
-ibias VDD IBIAS 10u
-
-* shaper with one loop open, and the peak detector's gate load on SHAPED
-xshaper VDD 0 IBIAS VCM VRF OUT SHAPED DRIVER LOAD aegcsa_shaper_open
-cshaped SHAPED 0 0.2p
+* shaper with one loop open, the peak detector armed on SHAPED
+xshaper VDD 0 IBSH VCM VRF OUT SHAPED DRIVER LOAD aegcsa_shaper_open
+xpeak VDD 0 IBPK SHAPED 0 PEAK aegcsa_peak
+cpeak PEAK 0 2p
 
 * loop break, voltage and current injection
 vbreak DRIVER LOAD dc 0 ac {1-run}

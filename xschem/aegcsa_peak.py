@@ -24,8 +24,9 @@ def mos(name, model, width, length, drain, gate, source, body, note=""):
 
 DEVICES = [
     # bias
-    mos("MN0", "nfet_01v8", 8, 4, "IBIAS", "IBIAS", "VSS", "VSS", "ibias diode, 8/4 so that its 1/f noise stays small"),
-    mos("MN1", "nfet_01v8", 8, 4, "VBP", "IBIAS", "VSS", "VSS", "10 ua to the pmos diode"),
+    mos("MN0", "nfet_01v8", 8, 4, "IBIAS", "IBIAS", "VSS", "VSS",
+        "ibias diode, 6.7 ua from the bias block,\n8/4 so that its 1/f noise stays small"),
+    mos("MN1", "nfet_01v8", 12, 4, "VBP", "IBIAS", "VSS", "VSS", "10 ua to the pmos diode"),
     mos("MP0", "pfet_01v8_lvt", 8, 2, "VBP", "VBP", "VDD", "VDD", "pmos bias diode, 10 ua"),
 
     # ota
@@ -52,7 +53,7 @@ DEVICES = [
     mos("MN7", "nfet_01v8_lvt", 16, 2, "PEAK", "FA", "VSS", "VSS", "follower mirror 16/2"),
 
     # reset
-    mos("MN8", "nfet_01v8", 1.6, 4, "RS", "IBIAS", "VSS", "VSS", "2 ua for the pull-up and its copy"),
+    mos("MN8", "nfet_01v8", 2.4, 4, "RS", "IBIAS", "VSS", "VSS", "2 ua for the pull-up and its copy"),
     mos("MN9", "nfet_01v8", 1, 0.5, "RP", "PD_RST", "RS", "VSS", "reset switch"),
     mos("MP8", "pfet_01v8", 2, 4, "RP", "RP", "VDD", "VDD", "pull-up diode"),
     mos("MP9", "pfet_01v8", 2, 4, "HOLD", "RP", "VDD", "VDD", "pull-up, 2 ua, recharges ch at 1 v/us"),

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {written by xschem/aegcsa_peak.py from its device table, do not edit here} 40 -620 0 0 0.2 0.2 {}
-T {ibias diode, 8/4 so that its 1/f noise stays small} 240 -160 0 0 0.15 0.15 {}
+T {ibias diode, 6.7 ua from the bias block,
+8/4 so that its 1/f noise stays small} 240 -160 0 0 0.15 0.15 {}
 T {10 ua to the pmos diode} 660 -160 0 0 0.15 0.15 {}
 T {pmos bias diode, 10 ua} 1080 -160 0 0 0.15 0.15 {}
 T {ota tail, 5 ua, sets the loop crossover near 2.5 mhz} 1500 -160 0 0 0.15 0.15 {}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 220 -70 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -100 0 0 {name=MN1
 L=4
-W=8
+W=12
 nf=1
 mult=1
 model=nfet_01v8
@@ -218,7 +219,7 @@ C {devices/lab_pin.sym} 1480 -590 0 1 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1480 -620 0 1 {name=l62 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 -620 0 0 {name=MN8
 L=4
-W=1.6
+W=2.4
 nf=1
 mult=1
 model=nfet_01v8

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {ibias diode, 10 ua sourced in by the bias block;
+T {written by xschem/aegcsa_shaper.py} -300 -500 0 0 0.2 0.2 {}
+T {ibias diode, 6.7 ua sourced in by the bias block;
 w 8 l 2 keeps its 1/f noise out of the enc} -40 -330 0 0 0.2 0.2 {}
 T {cd, two plates equal to the feedback's extracted cf
 (0.916 pf at tt), bottom plates on out} 360 -330 0 0 0.2 0.2 {}
@@ -115,8 +116,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=M15
 L=2
-W=24
-nf=6
+W=36
+nf=9
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -131,8 +132,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1850 0 0 0 {name=M17
 L=2
-W=48
-nf=12
+W=72
+nf=18
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -224,8 +225,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4900 -200 0 0 {name=M25
 L=2
-W=24
-nf=6
+W=36
+nf=9
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -240,8 +241,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4450 0 0 0 {name=M27
 L=2
-W=48
-nf=12
+W=72
+nf=18
 mult=1
 model=nfet_01v8
 spiceprefix=X
