@@ -58,17 +58,23 @@ module aegcsa_sequencer (
       pd_rst_q <= 1'b1;
     end else begin
       case (state)
-        // the detector stays reset for the first cycle of test mode and is armed one cycle before code 1
+        // the detector stays reset for the first two cycles of test mode, long enough to recover
+        // from a full-scale hold, and is armed one cycle before code 1
         STATE_IDLE: begin
           state <= STATE_ARM;
-          pd_rst_q <= 1'b0;
+          phase <= '0;
         end
 
         STATE_ARM: begin
-          state <= STATE_HIGH;
-          phase <= '0;
-          code  <= 4'd1;
-          inj   <= 4'd1;
+          if (phase == '0) begin
+            phase <= 5'd1;
+            pd_rst_q <= 1'b0;
+          end else begin
+            state <= STATE_HIGH;
+            phase <= '0;
+            code  <= 4'd1;
+            inj   <= 4'd1;
+          end
         end
 
         STATE_HIGH: begin

@@ -118,8 +118,9 @@ module aegcsa_sequencer_tb;
     end
   endtask
 
-  // test mode holds the detector reset for its first cycle and arms it one cycle before code 1
+  // test mode holds the detector reset for its first two cycles and arms it one cycle before code 1
   task automatic expect_arming(int start);
+    pd_rst_expected[start - 3] = 1'b1;
     pd_rst_expected[start - 2] = 1'b1;
     pd_rst_expected[start - 1] = 1'b0;
   endtask
@@ -170,7 +171,7 @@ module aegcsa_sequencer_tb;
     rise = edge_time(base + 5) + rise_phase;
     wait_until(rise);
     test_en = 1'b1;
-    start = edge_after(rise) + 3;
+    start = edge_after(rise) + 4;
     expect_idle(base, start);
     expect_arming(start);
   endtask
@@ -189,7 +190,7 @@ module aegcsa_sequencer_tb;
     test_en = 1'b0;
     wait_until(edge_time(last) + 600);
 
-    check_latency("full_start_latency", rise, 1'b0, 4'd1, 4);
+    check_latency("full_start_latency", rise, 1'b0, 4'd1, 5);
     for (int code = 1; code <= 15; code++) begin
       int high = start + (code - 1) * CODE_CYCLES;
       int low = high + HIGH_CYCLES;
@@ -200,7 +201,7 @@ module aegcsa_sequencer_tb;
             .passed(inj_seen[low - 1] == 4'(code) && inj_seen[low] == 0),
             .detail($sformatf("inj %0d then %0d, expected %0d then 0", inj_seen[low - 1], inj_seen[low], code)));
     end
-    check_latency("full_done_latency", rise + SEQUENCE_CYCLES * PERIOD, 1'b1, 4'd0, 4);
+    check_latency("full_done_latency", rise + SEQUENCE_CYCLES * PERIOD, 1'b1, 4'd0, 5);
     check_value("full_done_before", start + SEQUENCE_CYCLES - 1, 4'd0, 1'b0);
     begin
       int held = start + SEQUENCE_CYCLES;
@@ -221,14 +222,14 @@ module aegcsa_sequencer_tb;
     expect_sequence(start, last);
     wait_until(edge_time(last) + 600);
 
-    check_latency("late_start_latency", rise, 1'b0, 4'd1, 4);
-    check_latency("late_done_latency", rise + SEQUENCE_CYCLES * PERIOD, 1'b1, 4'd0, 4);
+    check_latency("late_start_latency", rise, 1'b0, 4'd1, 5);
+    check_latency("late_done_latency", rise + SEQUENCE_CYCLES * PERIOD, 1'b1, 4'd0, 5);
     check_trace("late_trace", start - 3, last);
     check_edges("late_edges_on_clock");
   endtask
 
   // a sampled low clears INJ and DONE at the second edge after the first sample, and a
-  // sampled high restarts code 1 at the third edge after the first sample that is high again
+  // sampled high restarts code 1 at the fourth edge after the first sample that is high again
   task automatic low_pulse(string name, longint width, longint phase, int edges, int after, longint rise_phase);
     int start, last, first_low, clear, restart;
     longint rise, fall;
@@ -237,7 +238,7 @@ module aegcsa_sequencer_tb;
     fall = edge_time(start + after) + phase;
     first_low = edge_after(fall);
     clear = first_low + 2;
-    restart = first_low + edges + 3;
+    restart = first_low + edges + 4;
     if (edges == 0) begin
       last = start + SEQUENCE_CYCLES + 5;
       expect_sequence(start, last);
@@ -256,7 +257,7 @@ module aegcsa_sequencer_tb;
     test_en = 1'b1;
     wait_until(edge_time(last) + 600);
 
-    check_latency({name, "_start_latency"}, rise, 1'b0, 4'd1, 4);
+    check_latency({name, "_start_latency"}, rise, 1'b0, 4'd1, 5);
     if (edges == 0) begin
       check_value({name, "_ignored"}, clear, inj_expected[clear], 1'b0);
     end else begin
@@ -279,7 +280,7 @@ module aegcsa_sequencer_tb;
     reset_and_start(600, start, rise);
     asserted = start + 4 * CODE_CYCLES + 7;
     release_time = edge_time(asserted + 2) + 600;
-    restart = edge_after(release_time) + 3;
+    restart = edge_after(release_time) + 4;
     last = restart + SEQUENCE_CYCLES + 5;
     expect_sequence(start, asserted);
     expect_idle(asserted, restart);
@@ -295,7 +296,7 @@ module aegcsa_sequencer_tb;
     rst_n = 1'b1;
     wait_until(edge_time(last) + 600);
 
-    check_latency("reset_start_latency", rise, 1'b0, 4'd1, 4);
+    check_latency("reset_start_latency", rise, 1'b0, 4'd1, 5);
     check_value("reset_held_before", asserted - 1, 4'd5, 1'b0);
     check(.name("reset_restart"), .index(restart),
           .passed(inj_seen[restart - 1] == 0 && inj_seen[restart] == 4'd1),

@@ -35,7 +35,7 @@ CODES = 15
 SEQUENCE_CYCLES = CODE_CYCLES * CODES
 RESET_FIRST = 31
 RESET_LAST = 38
-ARM_CYCLES = 1
+ARM_CYCLES = 2
 PASS_DELAY = 20e-9
 RUN_END = 632e-6
 EDGE_WINDOW = 20e-9
@@ -253,8 +253,8 @@ def analog_checks(table):
 
 
 def reset_checks(time, table, clock, start, level):
-    """PD_RST: PD_RST_IN passed through before test mode, high for the first cycle of test mode,
-    then high in cycles 31 to 38 of each code, each edge on its clock edge."""
+    """PD_RST: PD_RST_IN passed through before test mode, high for the first two cycles of test
+    mode, then high in cycles 31 to 38 of each code, each edge on its clock edge."""
     edges = crossings(time, table["v(pd_rst)"], level)
     pin = crossings(time, table["v(pd_rst_pin)"], level)
     checks = []

@@ -74,13 +74,13 @@ def write_run(path, half=20, codes=None, gains=None, sign=1, done_late=0, swap=F
     codes = codes or {}
     gains = gains or {}
     edge = lambda index: 0.5e-6 + index * 1e-6 + 2.5e-9
-    start = 13
+    start = 14
     events = []  # (time, bit, "done", "pd_rst" or "pin", rising)
     events += [(4.2e-6, "pin", True), (6.7e-6, "pin", False)]
     if pass_through:
         events += [(4.2e-6 + 2.2e-9, "pd_rst", True), (6.7e-6 + 2.2e-9, "pd_rst", False)]
     if arm:
-        events += [(edge(start - 2) + 1.1e-9, "pd_rst", True), (edge(start - 1) + 1.1e-9, "pd_rst", False)]
+        events += [(edge(start - 3) + 1.1e-9, "pd_rst", True), (edge(start - 1) + 1.1e-9, "pd_rst", False)]
     steps = []  # (time of rise, time of fall, amplitude)
     for code in range(1, 16):
         high, low = edge(start + (code - 1) * 2 * half) + 1.1e-9, edge(start + (code - 1) * 2 * half + half) + 1.1e-9
@@ -153,21 +153,21 @@ def test_clean_run_passes_every_check(tmp_path):
     assert len(checks) == 67
     assert [check for check in checks if not check.passed] == []
     cycles = {check.name: check.cycle for check in checks}
-    assert cycles["cosim_code_01_rise"] == 13
-    assert cycles["cosim_code_15_fall"] == 13 + 14 * 40 + 20
-    assert cycles["cosim_done_rise"] == 613
+    assert cycles["cosim_code_01_rise"] == 14
+    assert cycles["cosim_code_15_fall"] == 14 + 14 * 40 + 20
+    assert cycles["cosim_done_rise"] == 614
     assert cycles["cosim_pd_rst_arm"] == 11
-    assert cycles["cosim_code_01_pd_rst"] == 13 + 31
+    assert cycles["cosim_code_01_pd_rst"] == 14 + 31
     assert cycles["cosim_done_clear"] == 627
 
 
 def test_halves_one_cycle_short_fail_at_their_cycles(tmp_path):
     write_run(tmp_path, half=19)
     failed = failures(tmp_path)
-    assert failed["cosim_code_01_fall"].cycle == 33
+    assert failed["cosim_code_01_fall"].cycle == 34
     assert "cosim_code_01_rise" not in failed
-    assert failed["cosim_code_02_rise"].cycle == 53
-    assert failed["cosim_done_rise"].cycle == 613
+    assert failed["cosim_code_02_rise"].cycle == 54
+    assert failed["cosim_done_rise"].cycle == 614
     assert not [name for name in failed if name.endswith("_step")]
 
 
