@@ -33,7 +33,9 @@ proc pin {name layer index x1 y1 x2 y2} {
 
 # device cells
 set nmos_cell [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 0 topc 0 botc 1]
-set sink_cell [device sky130_fd_pr__nfet_01v8 w 0.42 l 19 nf 1 guard 0 topc 1 botc 0]
+set reference_cell [device sky130_fd_pr__nfet_01v8 w 2 l 2 nf 2 guard 0 topc 0 botc 1]
+set reference_dummy_cell [device sky130_fd_pr__nfet_01v8 w 2 l 2 nf 1 guard 0 topc 0 botc 1]
+set sink_cell [device sky130_fd_pr__nfet_01v8 w 0.42 l 17.5 nf 1 guard 0 topc 1 botc 0]
 set mirror_cell [device sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1 guard 0 topc 0 botc 1]
 set replica_cell [device sky130_fd_pr__pfet_01v8_lvt w 2 l 2 nf 1 guard 0 topc 1 botc 0]
 set shift_cell [device sky130_fd_pr__res_high_po_0p35 l 21 guard 1]
@@ -87,45 +89,50 @@ foreach {y1 y2} {0.4 1.1  2.5 3.5  4.9 5.8  6.0 6.7  8.1 9.1  10.5 11.2} {
 }
 
 # rf replica sink, drain on the west end
-set sink_x 11.0
+set sink_x 10.25
 set sink_y 12.6
 place $sink_cell MNRF $sink_x $sink_y 0 $sink_shift
-set sink_drain [expr {$sink_x - 9.645}]
-set sink_source [expr {$sink_x + 9.645}]
+set sink_drain [expr {$sink_x - 8.895}]
+set sink_source [expr {$sink_x + 8.895}]
 paint_um m1 [expr {$sink_source - 0.115}] 11.5 [expr {$sink_source + 0.115}] $sink_y
 
-# nmos mirror as dummy MN0 MN1 dummy, with its cascode beside it
+# nmos mirror as dummy MN0 MN1 dummy, two fingers each with the drain in the
+# middle, and its cascode beside it
 set nmos_y 15.0
-set nmos_x {5.4 7.0 8.6 10.2 11.8}
-foreach x $nmos_x name {DUMMY1 MN0 MN1 DUMMY2 MN1C} {
-    place $nmos_cell $name $x $nmos_y 0 $nmos_shift
+set nmos_x {3.0 7.225 12.595 16.82 19.155}
+foreach x $nmos_x name {DUMMY1 MN0 MN1 DUMMY2 MN1C} cell [list $reference_dummy_cell $reference_cell \
+        $reference_cell $reference_dummy_cell $nmos_cell] {
+    place $cell $name $x $nmos_y 0 $nmos_shift
 }
 foreach i {0 3} {
     set x [lindex $nmos_x $i]
-    paint_um m1 [expr {$x - 0.51}] [expr {$nmos_y - 1.39}] [expr {$x + 0.51}] 17.1
+    paint_um m1 [expr {$x - 1.26}] [expr {$nmos_y - 1.39}] [expr {$x + 1.26}] 17.1
 }
 foreach i {1 2} {
-    set x [expr {[lindex $nmos_x $i] - 0.395}]
-    paint_um m1 [expr {$x - 0.115}] [expr {$nmos_y + 0.9}] [expr {$x + 0.115}] 17.1
+    foreach side {-1 1} {
+        set x [expr {[lindex $nmos_x $i] + $side * 2.29}]
+        paint_um m1 [expr {$x - 0.115}] [expr {$nmos_y + 0.9}] [expr {$x + 0.115}] 17.1
+    }
 }
 
 # vbn: diode drain, mirror gates, sink gate and the rc head
 set mn0_x [lindex $nmos_x 1]
 set mn1_x [lindex $nmos_x 2]
 set cascode_x [lindex $nmos_x 4]
-paint_um m1 [expr {$mn0_x - 0.23}] [expr {$nmos_y - 1.39}] [expr {$mn1_x + 0.23}] [expr {$nmos_y - 1.16}]
-paint_um m1 [expr {$mn0_x + 0.28}] [expr {$nmos_y - 1.39}] [expr {$mn0_x + 0.51}] [expr {$nmos_y - 0.9}]
-paint_um m1 [expr {$mn0_x - 0.115}] [expr {$sink_y + 0.5}] [expr {$mn0_x + 0.115}] [expr {$nmos_y - 1.3}]
+paint_um m1 [expr {$mn0_x - 2.125}] [expr {$nmos_y - 1.39}] [expr {$mn1_x + 2.125}] [expr {$nmos_y - 1.16}]
+paint_um m1 [expr {$mn0_x - 0.115}] [expr {$nmos_y - 1.39}] [expr {$mn0_x + 0.115}] [expr {$nmos_y - 0.9}]
+set sink_gate_x [expr {$mn0_x - 1.2}]
+paint_um m1 [expr {$sink_gate_x - 0.115}] [expr {$sink_y + 0.5}] [expr {$sink_gate_x + 0.115}] [expr {$nmos_y - 1.3}]
 set vbn_x 25.0
-paint_um m1 [expr {$sink_x + 9.4}] [expr {$sink_y + 0.37}] [expr {$vbn_x + 0.16}] [expr {$sink_y + 0.6}]
+paint_um m1 [expr {$sink_x + 8.5}] [expr {$sink_y + 0.37}] [expr {$vbn_x + 0.16}] [expr {$sink_y + 0.6}]
 via1 $vbn_x [expr {$sink_y + 0.485}]
 via1 $vbn_x $shift_n_y
 vwire m2 $vbn_x $shift_n_y [expr {$sink_y + 0.485}] 0.14
 
 # ns1, mirror drain to cascode source
-via1 [expr {$mn1_x + 0.395}] $nmos_y
+via1 $mn1_x $nmos_y
 via1 [expr {$cascode_x - 0.395}] $nmos_y
-hwire m2 [expr {$mn1_x + 0.395}] [expr {$cascode_x - 0.395}] $nmos_y 0.13
+hwire m2 $mn1_x [expr {$cascode_x - 0.395}] $nmos_y 0.13
 
 # iref: cascode gate, rc head and the pin on the west edge
 set iref_x 2.0

@@ -45,6 +45,8 @@ set mirror [device sky130_fd_pr__pfet_01v8_lvt w 10 l 0.5 nf 4 guard 0 topc 0]
 set tail [device sky130_fd_pr__nfet_01v8 w 10 l 0.5 nf 18 guard 0 botc 0]
 set switch [device sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 4 guard 0]
 set diode [device sky130_fd_pr__nfet_01v8 w 2 l 0.5 nf 1 guard 0 botc 0]
+set filter [device sky130_fd_pr__pfet_01v8_lvt w 0.42 l 10 nf 1 guard 0]
+set gate_cap [device sky130_fd_pr__nfet_01v8 w 6 l 5.5 nf 3 guard 0 topc 1 botc 0]
 set inverter_n [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 botc 0]
 set inverter_p [device sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0]
 set capacitor [device sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
@@ -182,17 +184,15 @@ tap psc -15.6 11.665 -11.4 11.835
 paint_um metal1 -15.8 11.5 -5.06 12.0
 paint_um metal1 -5.35 9.56 -5.06 12.0
 
-# tails with their switches, bias diode between them
+# tails with their switches and the tail gate bus
 set yt -15.8
 set ys [expr {$yt - 0.155}]
 place $tail M5A -8.1 $yt
 place $tail M5B 8.1 $yt
-place $diode MB 0 [expr {$yt + 4.0}]
 place $switch MSA -16.86 $ys
 place $switch MSB 16.86 $ys h
 paint_um metal1 -15.045 [expr {$yt + 5.005}] 15.045 [expr {$yt + 5.235}]
-paint_um metal1 0.28 [expr {$yt + 4.8}] 0.51 [expr {$yt + 5.235}]
-paint_um metal1 -0.51 -22.0 -0.28 [expr {$yt + 3.0}]
+paint_um metal1 -0.51 -22.0 -0.28 [expr {$yt + 3.96}]
 via1 -0.395 -9.7
 paint_um metal2 -0.555 -12.2 -0.235 -9.57
 via1 -0.395 -12.0
@@ -238,6 +238,52 @@ paint_um metal2 -20.06 -23.1 18.42 -22.7
 paint_um metal2 18.1 -23.1 18.42 -20.4
 via1 18.26 -20.6
 
+# tail gate filter MF1 MF2 standing in an extension of the mirror's well,
+# gates on the substrate strip that crosses them, joined at the top
+set filter_y 13.0
+set ib_x -10.2
+set tail_gate_x -10.865
+paint_um nwell -10.3 7.0 -6.4 18.8
+foreach {name x} {MF1 -9.4 MF2 -7.6} {
+    place $filter $name $x $filter_y 90
+    paint_um metal1 [expr {$x - 0.15}] [expr {$filter_y + 5.03}] [expr {$x + 0.15}] [expr {$filter_y + 5.7}]
+}
+paint_um metal1 -9.55 [expr {$filter_y + 5.4}] -7.45 [expr {$filter_y + 5.7}]
+
+# ib: filter input and the diode MB, which sits beside the tails
+paint_um metal1 -9.55 6.9 -9.25 [expr {$filter_y - 5.03}]
+paint_um metal1 [expr {$ib_x - 0.16}] 6.9 -9.25 7.2
+via1 $ib_x 7.05
+paint_um metal2 [expr {$ib_x - 0.14}] -9.9 [expr {$ib_x + 0.14}] 7.05
+set mb_x -8.3
+set mb_y -5.0
+place $diode MB $mb_x $mb_y
+paint_um metal1 [expr {$mb_x - 0.51}] [expr {$mb_y + 0.8}] [expr {$mb_x - 0.28}] [expr {$mb_y + 1.235}]
+paint_um metal1 [expr {$ib_x - 0.16}] [expr {$mb_y + 1.005}] [expr {$mb_x + 0.23}] [expr {$mb_y + 1.235}]
+via1 $ib_x [expr {$mb_y + 1.12}]
+paint_um metal1 [expr {$mb_x + 0.28}] [expr {$mb_y - 0.3}] -5.06 [expr {$mb_y}]
+
+# tail gate: filter output down to the bus
+paint_um metal1 -7.75 6.2 -7.45 [expr {$filter_y - 5.03}]
+paint_um metal1 [expr {$tail_gate_x - 0.16}] 6.2 -7.45 6.5
+via1 $tail_gate_x 6.35
+paint_um metal2 [expr {$tail_gate_x - 0.14}] [expr {$yt + 5.12}] [expr {$tail_gate_x + 0.14}] 6.35
+via1 $tail_gate_x [expr {$yt + 5.12}] x
+
+# tail gate capacitor MCAP on its side, gate pads to the east joined to the tail
+# gate, the three fingers' diffusion bars to the west on a spine up to the substrate strip
+set cap_x -14.6
+set cap_y 0.0
+place $gate_cap MCAP $cap_x $cap_y 90
+paint_um metal1 [expr {$cap_x + 3.005}] [expr {$cap_y - 8.52}] [expr {$cap_x + 3.235}] [expr {$cap_y + 8.52}]
+paint_um metal1 [expr {$cap_x + 3.005}] [expr {$cap_y - 0.15}] [expr {$tail_gate_x - 0.13}] [expr {$cap_y + 0.15}]
+via1 $tail_gate_x $cap_y
+foreach offset {-8.685 -2.895 2.895 8.685} {
+    paint_um metal1 -18.3 [expr {$cap_y + $offset - 0.115}] [expr {$cap_x - 3.0}] [expr {$cap_y + $offset + 0.115}]
+}
+paint_um metal1 -18.3 [expr {$cap_y - 8.8}] -18.0 12.0
+paint_um metal1 -18.3 11.5 -15.8 12.0
+
 # substrate rail at the bottom
 paint_um psd -18.8 -22.45 18.8 -21.85
 tap psc -18.6 -22.235 18.6 -22.065
@@ -257,7 +303,8 @@ paint_um metal4 11.8 [expr {$yc + 4.5}] 12.2 8.2
 # ports
 pin VDD metal1 -16.0 22.2 8.0 23.0
 pin VSS metal1 -18.8 -22.55 18.8 -21.75
-pin IB metal1 -15.045 [expr {$yt + 5.005}] 15.045 [expr {$yt + 5.235}]
+via1 $ib_x -9.9
+pin IB metal2 [expr {$ib_x - 0.13}] -10.06 [expr {$ib_x + 0.13}] -9.74
 pin IN metal2 6.8 8.62 7.6 9.06
 pin VCM metal2 -9.3 -9.06 -8.5 -8.62
 pin FAR metal3 6.1 9.0 6.5 10.0

@@ -178,11 +178,11 @@ wire m3 $vrf_fb_x [expr {$vrf_y - 0.15}] $vrf_fb_x $y 0.3
 via2 $vrf_fb_x $y x
 paint_um m2 $vrf_fb_x [expr {$y - 0.14}] [expr {$x + 0.2}] [expr {$y + 0.14}]
 
-# IBBUF across to the buffer's bias strap
+# IBBUF across to the buffer's IB pin
 lassign [at aegcsa_bias 0 20.7] x y
 paint_um m2 [expr {$ib_buf_x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
 via23 $ib_buf_x $y
-lassign [at aegcsa_buffer -14.0 -10.68] strap_x strap_y
+lassign [at aegcsa_buffer -10.2 -9.9] strap_x strap_y
 wire m4 $ib_buf_x $strap_y $ib_buf_x $y 0.6
 wire m4 $strap_x $strap_y [expr {$ib_buf_x + 0.3}] $strap_y 0.6
 via1 $strap_x $strap_y x

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {20k shift, sets the nmos cascode gate} 350 -330 0 0 0.2 0.2 {}
-T {reference diode, 10 ua per 2/0.5 unit} 330 -90 0 0 0.2 0.2 {}
+T {reference diode, 4/2 in two fingers, sized for its 1/f noise,
+which the buffer's tails copy 90 times} 330 -90 0 0 0.2 0.2 {}
 T {reference diode, lvt since pfet_01v8 vth is near 1 v} 650 -570 0 0 0.2 0.2 {}
 T {20k level shift for the pmos cascode gate} 670 -330 0 0 0.2 0.2 {}
 T {cascode of the nmos mirror} 650 -210 0 0 0.2 0.2 {}
-T {nmos mirror feeding the pmos diode} 650 -90 0 0 0.2 0.2 {}
+T {nmos mirror feeding the pmos diode, same geometry as mn0} 650 -90 0 0 0.2 0.2 {}
 T {mirror to the amplifier, 6.4 to 7.0 ua over the corners, at 0.2 v source-drain} 970 -570 0 0 0.2 0.2 {}
 T {cascode of the amplifier bias} 970 -450 0 0 0.2 0.2 {}
 T {mirror to the buffer, same current as the amplifier's} 1290 -570 0 0 0.2 0.2 {}
@@ -18,7 +19,8 @@ T {vcm divider, 0.535 of vdd, 22 ua} 1610 -450 0 0 0.2 0.2 {}
 T {vcm divider, lower leg} 1610 -210 0 0 0.2 0.2 {}
 T {rf replica, 20 separate copies of the rf device, each its own mismatch draw} 1910 -450 0 0 0.2 0.2 {}
 T {100 na replica sink, sets rf near 10 mohm
-l=20 stalls the zero-supply op at ss} 1910 -90 0 0 0.2 0.2 {}
+l=20 stalls the zero-supply op at ss, and l=17.5
+keeps the current with vbn from the 4/2 diode} 1910 -90 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -570 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -450 0 0 0.2 0.2 {}
 T {rf-sized pmos, 40 mohm vcm filter} 2230 -330 0 0 0.2 0.2 {}
@@ -120,17 +122,17 @@ spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -120 0 0 {name=MN0
-L=0.5
-W=2
-nf=1
+L=2
+W=4
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 620 -120 0 0 {name=MN1
-L=0.5
-W=2
-nf=1
+L=2
+W=4
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -243,7 +245,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1880 -120 0 0 {name=MNRF
-L=19
+L=17.5
 W=0.42
 nf=1
 mult=1

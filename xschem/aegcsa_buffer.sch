@@ -9,6 +9,12 @@ T {en to enb inverter} 230 -170 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -310 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -170 0 0 0.2 0.2 {}
 T {local diode for the 10 ua bias} 790 -130 0 0 0.2 0.2 {}
+T {tail gate filter, two lvt pmos off at vgs 0, 14 mohm at tt
+and 89 mohm at ss_cold, so the bias chain's 1/f noise
+and mb's stay out of the 90-unit tails} 830 -640 0 0 0.2 0.2 {}
+T {0.85 pf on the tail gates, which the tails'
+gate-drain capacitance would otherwise move
+at 10 mhz now that mb no longer holds them} 1040 -600 0 0 0.2 0.2 {}
 T {enabled pair, 270 ua each, gm near 2.8 ms
 nf=4 rather than 6, so that each device is
 two 2-finger units of an abba row with the
@@ -241,7 +247,7 @@ C {devices/lab_pin.sym} 1060 -300 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 1300 -300 0 0 {name=l10 lab=FB}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l12 lab=SA}
-C {devices/lab_pin.sym} 1120 -160 0 0 {name=l13 lab=IB}
+C {devices/lab_pin.sym} 1120 -160 0 0 {name=l13 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 1240 -160 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=l15 lab=TA}
 C {devices/lab_pin.sym} 1120 -40 0 0 {name=l16 lab=ENA}
@@ -251,7 +257,7 @@ C {devices/lab_pin.sym} 1780 -300 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l20 lab=VCM}
 C {devices/lab_pin.sym} 2140 -300 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 2100 -230 0 1 {name=l22 lab=SB}
-C {devices/lab_pin.sym} 1840 -160 0 0 {name=l23 lab=IB}
+C {devices/lab_pin.sym} 1840 -160 0 0 {name=l23 lab=TAIL_GATE}
 C {devices/lab_pin.sym} 1960 -160 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 0 {name=l25 lab=TB}
 C {devices/lab_pin.sym} 1840 -40 0 0 {name=l26 lab=ENB}
@@ -262,3 +268,49 @@ C {devices/lab_pin.sym} 1400 -560 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 1660 -560 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1620 -480 0 1 {name=l32 lab=FAR}
 C {devices/lab_pin.sym} 2480 -360 0 0 {name=l33 lab=IN}
+N 780 -650 780 -670 {lab=IB}
+N 780 -620 820 -620 {lab=VDD}
+N 740 -620 720 -620 {lab=VSS}
+N 780 -590 780 -550 {lab=FILTER}
+N 780 -490 780 -470 {lab=TAIL_GATE}
+N 780 -520 820 -520 {lab=VDD}
+N 740 -520 720 -520 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -620 0 0 {name=MF1
+L=10
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -520 0 0 {name=MF2
+L=10
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -670 0 0 {name=l34 lab=IB}
+C {devices/lab_pin.sym} 820 -620 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 720 -620 0 0 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 780 -570 0 0 {name=l37 lab=FILTER}
+C {devices/lab_pin.sym} 780 -470 0 0 {name=l38 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 820 -520 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 720 -520 0 0 {name=l40 lab=VSS}
+N 980 -530 980 -490 {lab=VSS}
+N 980 -560 1020 -560 {lab=VSS}
+N 940 -560 920 -560 {lab=TAIL_GATE}
+N 980 -590 980 -610 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -560 0 0 {name=MCAP
+L=5.5
+W=18
+nf=3
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -490 0 0 {name=l41 lab=VSS}
+C {devices/lab_pin.sym} 1020 -560 0 1 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 920 -560 0 0 {name=l43 lab=TAIL_GATE}
+C {devices/lab_pin.sym} 980 -610 0 0 {name=l44 lab=VSS}
