@@ -11,7 +11,7 @@ T {reference diode, lvt since pfet_01v8 vth is near 1 v} 650 -570 0 0 0.2 0.2 {}
 T {20k level shift for the pmos cascode gate} 670 -330 0 0 0.2 0.2 {}
 T {cascode of the nmos mirror} 650 -210 0 0 0.2 0.2 {}
 T {nmos mirror feeding the pmos diode, same geometry as mn0} 650 -90 0 0 0.2 0.2 {}
-T {mirror to the amplifier, 6.4 to 7.0 ua over the corners, at 0.2 v source-drain} 970 -570 0 0 0.2 0.2 {}
+T {mirror to the amplifier, 6.7 to 7.3 ua over the corners, at 0.2 v source-drain} 970 -570 0 0 0.2 0.2 {}
 T {cascode of the amplifier bias} 970 -450 0 0 0.2 0.2 {}
 T {mirror to the buffer, same current as the amplifier's} 1290 -570 0 0 0.2 0.2 {}
 T {cascode of the buffer bias} 1290 -450 0 0 0.2 0.2 {}

@@ -9,9 +9,9 @@ T {en to enb inverter} 230 -170 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -310 0 0 0.2 0.2 {}
 T {enb to ena inverter} 530 -170 0 0 0.2 0.2 {}
 T {local diode for the 10 ua bias} 790 -130 0 0 0.2 0.2 {}
-T {tail gate filter, two lvt pmos off at vgs 0, 14 mohm at tt
-and 89 mohm at ss_cold, so the bias chain's 1/f noise
-and mb's stay out of the 90-unit tails} 830 -640 0 0 0.2 0.2 {}
+T {tail gate filter, two lvt pmos with the gate on vss,
+13 mohm at tt and about 90 mohm at ss_cold, so the bias
+chain's 1/f noise and mb's stay out of the 90-unit tails} 830 -640 0 0 0.2 0.2 {}
 T {0.85 pf on the tail gates, which the tails'
 gate-drain capacitance would otherwise move
 at 10 mhz now that mb no longer holds them} 1040 -600 0 0 0.2 0.2 {}
