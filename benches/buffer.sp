@@ -3,7 +3,7 @@
 .param vcm={0.535*vdd} hold=1e15
 
 * supplies, bias and enable
-* the bias block's buffer mirror delivers 6.4 to 7.0 uA in the channel, and its divider
+* the bias block's buffer mirror delivers 6.7 to 7.3 uA in the channel, and its divider
 * sets vcm to 0.535 of vdd
 vdd VDD 0 {vdd}
 ibias VDD IB 7u

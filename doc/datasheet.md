@@ -49,7 +49,7 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 | GAIN_LO | in | static 1.8 V logic, high selects the quarter gain (0.24 to 2.4 pC), low the specification's range |
 | VCM | out | the common-mode reference, for the next stage only; no DC load |
 | VRF | out | Rf's gate bias, for the next stage's pole-zero devices only; no DC load |
-| IBSH, IBPK | out | bias currents of the shaper and the peak detector, 6.4 to 7.0 uA each sourced out of the pin into a diode to VSS (bias bench of the aegcsa_bias configuration, extracted, four corners) |
+| IBSH, IBPK | out | bias currents of the shaper and the peak detector, 6.7 to 7.3 uA each sourced out of the pin into a diode to VSS (bias bench of the aegcsa_bias configuration, extracted, four corners) |
 
 | Sequencer port | Direction | Function |
 |---|---|---|

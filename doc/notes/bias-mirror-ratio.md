@@ -9,3 +9,7 @@ cascodes take their gate from VBPC, one RP drop below VBP. The short copy comes 
 The first cut was sized and run through every bench at these currents, and every row holds with them, so the mirrors were left
 as they are and their labels corrected. The amplifier's and buffer's own benches source 7 uA into IB, as the
 bias block delivers, instead of 10 uA.
+
+With the reference diode and its mirror device at W 4 / L 2 (bias-reference-noise.md), the longer mirror device
+copies the reference more exactly at its 0.2 V drain, and the four outputs give 6.7 to 7.3 uA over the corners
+(bias bench of the aegcsa_bias configuration, extracted).
