@@ -306,3 +306,92 @@ blocks in a copy (cases 29 and 30).
        feedback-four-plate-size).
      - the feedback configuration's rows cf_ratio (S off) and range_cap_ratio, extracted; range
        ``range_ratio``; pulse ``gain_mv_fc`` at ss_cold
+
+Review of the drawn macro and of the next-stage plan
+----------------------------------------------------
+
+The drawn macro was run on cases that its benches do not hold (detector leakage, start-up in the quarter range
+and with the bootstrap off); all passed but the pile-up at 30 us of case 22. The plan for a CR-RC shaper and a
+peak detector was then read, with the specification and the landed channel, by a reviewer who had no part in it
+and who worked it by hand (cases 31 to 38). A noise run of the macro with each device's part gave case 39. The
+shaper and the peak detector are schematics beside the drawn channel, and the rows below name runs of the frontend
+benches, where the channel is one flat extraction of the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Both shaper stages invert, so SHAPED falls from VCM, to 0.30 V for code 15 at ss_cold and to about 0.17 V
+       with the cap-low crossing, offsets and leakage. A one-way PMOS follower onto the hold capacitor stops 0.5
+       to 0.6 V above its gate, and NMOS input pairs need 0.85 V of common mode.
+     - serious
+     - The one-way element is a common-source NMOS sink with its drain on Ch, driven through a diode by an OTA
+       with an lvt PMOS pair, and PEAK's follower has an lvt PMOS pair with its well at VDD. The loop is closed
+       from PEAK, so the follower's offset is inside it.
+     - peak ``peak_ratio`` at 0.06, 0.2 and 0.6 pC and code 15, every corner (row peak_ratio); peakloop at SHAPED
+       levels of 0.95, 0.3 and 0.17 V; the cap-low crossing was not run
+   * - 32
+     - The planned tail, return and pair rows read the CR-RC's own shape, which is 20 % of its peak 3 tau after
+       it, so a good design fails every corner and the planted one-device pole-zero fault proves nothing.
+     - serious
+     - The tail is read from 10 to 30 us after the charge (0.12 % for the ideal shape), the return 8 us after a
+       full-scale charge, and the pair 10 us apart from the quiescent baseline.
+     - shaped ``tail_pct`` (row tail) and ``pair_ratio`` (row pair), every corner; the planted fault
+       shaper_pz_one_device reads a tail of 6.2 % at tt (tail bench)
+   * - 33
+     - The pole-zero error counts Rf's own W 2 / L 2 device, 8.6 % at one sigma with two devices in Rpz, so a 2 %
+       tail row read just after the peak passes 20 mismatch samples with about 1.5 % probability. Cd's plates also
+       missed the 14 fF that S adds to Cf's extracted 0.916 pF.
+     - serious
+     - Cd is two plates of 21.25 um, each equal to the feedback's extracted Cf with GAIN_LO low, and Rpz two
+       devices equal to Rf on VRF. The mismatch samples run on the 0.06 pC tail alone, read from 10 us. A trim
+       of Rpz's gate is left for later work.
+     - tail ``tail_pct`` with 20 mismatch samples at tt (row tail_mismatch)
+   * - 34
+     - With the kT/C of each pole counted, the shaped ENC is near 1800 e, not the 1000 e first budgeted.
+     - moderate
+     - C2f is four plates, and the row on the ENC at SHAPED is 2000 e. A low-pass of 100 ns after A2, outside
+       its loop, removes A2's output noise up to its crossover.
+     - shapednoise ``enc_e`` at every corner (row enc_shaped), with its breakdown at each corner
+   * - 35
+     - Cd of two plates is 2.06 pF at cap high, so OUT's load exceeds the 2 pF on which the channel's rise was
+       signed off.
+     - moderate
+     - The frontend reruns OUT's gain, rise and overshoot with the shaper as OUT's only load.
+     - shaped ``gain_mv_fc`` and ``rise_ns`` (rows out_gain_shaped and out_rise_shaped), every corner
+   * - 36
+     - A PD_RST that is PD_RST_IN registered never moves with no clock in the application, and catches a 0.5 us
+       pulse about half the time with one.
+     - moderate
+     - With the synchronised TEST_EN low, PD_RST_IN passes through a multiplexer; only test mode registers
+       PD_RST.
+     - logic bench cases pass_100ns_no_clock, pass_2000ns_no_clock, pass_100ns_clocked and
+       ignored_in_hold, and the co-simulation's cosim_pd_rst_pass (row logic_bench)
+   * - 37
+     - Ten plates equal to Cf, Ch, four amplifiers and about 0.5 mm of 0.35 um poly do not fit 0.01 mm2.
+     - moderate
+     - Area budget 0.02 mm2. Nothing of the next stage is drawn yet.
+     - none yet; the MIMs of the two schematics add up to 0.0107 mm2
+   * - 38
+     - A 20 us window at a 0.05 ns step is 400,000 points, so the shaper's benches at four corners and 20
+       samples would take most of CI's time.
+     - serious
+     - Shaper transients step at most 2 to 5 ns and the detector pulse and INJ edges set breakpoints; the
+       mismatch samples run the one-window tail bench.
+     - CI wall time on a clean clone (README)
+   * - 39
+     - Three NMOS of W 2 / L 0.5 um, the bias block's reference diode and its mirror device and the buffer's
+       tail diode, carry 62 % of the CSA's share of the ENC at a 1 us shaper, 96 % of it their 1/f noise,
+       because the buffer's tails copy the chain 90 times.
+     - serious
+     - The reference diode and its mirror device are W 4 / L 2 in two fingers, with the replica sink shortened
+       to L 17.5 to keep Rf's replica current, and the buffer's tail gates are fed from their diode through two
+       lvt PMOS of L 10 gated to VSS, with 0.85 pF of gate capacitance. Both blocks are redrawn.
+     - shapednoise's breakdown, ``enc_bias_chain_e`` (RESULT_BIAS_CHAIN); noise ``enc_e`` (rows enc and
+       enc_stretch); the bias, buffer and channel configurations

@@ -48,3 +48,5 @@ after the release and sits below the held level's balance. These changes made it
   and 28 mV of error at ss_hot.
 
 A cascode on the OTA's mirror raises its gain at X and is the next step if the 60 mV row needs more margin.
+
+A cascoded OTA mirror that removes most of the remaining 1 mV was tried and not taken (peak-release-creep.md).
