@@ -7,7 +7,10 @@ the buffer gain. This bootstrapping follows *Integrated Circuit Design for Radia
 (I. Kwon, 2015), chapter 3, and gives a 10-90 % rise of 11.3 ns at 10 pF where the plain amplifier takes 43 ns
 (pulse bench at tt, every block extracted). A static pin GAIN_LO selects a second range of a quarter of the gain
 for charges of 0.24 to 2.4 pC, beyond the specification. A 4-bit injection array and a SystemVerilog sequencer give
-the production tester a charge-injection test mode.
+the production tester a charge-injection test mode. Beyond the specification too, aegcsa_frontend adds the next
+stage around the drawn channel: a CR-RC shaper of 1 us with pole-zero cancellation, and a peak detector that holds
+each pulse's amplitude for an ADC, reset by the sequencer in test mode. The shaper and the peak detector are
+schematics; nothing of them is drawn yet.
 
 ```
                                   aegcsa_channel
@@ -22,8 +25,14 @@ the production tester a charge-injection test mode.
       +-- 100 pF ---------------------------------------------------- FAR <-----+
 
   INJ[3:0] --> aegcsa_inject (15 x 21.8 fF, two inverters a bit) --> IN
-  IREF --> aegcsa_bias (cascoded mirrors, VCM, Rf gate) --> every block
-  CLK, RST_N, TEST_EN --> aegcsa_sequencer --> INJ[3:0], DONE
+  IREF --> aegcsa_bias (cascoded mirrors, VCM, Rf gate) --> every block, and VCM, VRF, IBSH, IBPK to the next stage
+  CLK, RST_N, TEST_EN, PD_RST_IN --> aegcsa_sequencer --> INJ[3:0], DONE, PD_RST
+
+                                  aegcsa_frontend, the channel and the next stage
+  OUT --+-- Cd (2 plates equal to Cf) --+-- VG --[-] A1 --+-- R2i --+-- VI --[-] A2 -- RO --+-- SHAPED
+        +-- Rpz (2 devices equal to Rf) +       [+] VCM   |         +-- R2f || C2f --+        +-- CO
+                                        +-- Cs || Rs -----+              [+] VCM
+  SHAPED --> aegcsa_peak (OTA, one-way NMOS sink onto Ch, follower) --> PEAK --- 2 pF;  PD_RST high resets it
 ```
 
 Charge pushed into IN steps OUT down by about 1 mV/fC. Only 100/110 of the detector charge reaches Cf, because the
