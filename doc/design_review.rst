@@ -343,7 +343,7 @@ benches, where the channel is one flat extraction of the macro.
      - The tail is read from 10 to 30 us after the charge (0.12 % for the ideal shape), the return 8 us after a
        full-scale charge, and the pair 10 us apart from the quiescent baseline.
      - shaped ``tail_pct`` (row tail) and ``pair_ratio`` (row pair), every corner; the planted fault
-       shaper_pz_one_device reads a tail of 6.2 % at tt (tail bench)
+       shaper_pz_one_device reads a tail of 6.2 % at tt (tail bench) and is caught by the tail row
    * - 33
      - The pole-zero error counts Rf's own W 2 / L 2 device, 8.6 % at one sigma with two devices in Rpz, so a 2 %
        tail row read just after the peak passes 20 mismatch samples with about 1.5 % probability. Cd's plates also
@@ -393,5 +393,6 @@ benches, where the channel is one flat extraction of the macro.
      - The reference diode and its mirror device are W 4 / L 2 in two fingers, with the replica sink shortened
        to L 17.5 to keep Rf's replica current, and the buffer's tail gates are fed from their diode through two
        lvt PMOS of L 10 gated to VSS, with 0.85 pF of gate capacitance. Both blocks are redrawn.
-     - shapednoise's breakdown, ``enc_bias_chain_e`` (RESULT_BIAS_CHAIN); noise ``enc_e`` (rows enc and
+     - shapednoise's breakdown, ``enc_bias_chain_e`` (722 e before the repair, 115 e after, tt); shapednoise
+       ``enc_e`` 1518 e before, 1306 e after at tt; noise ``enc_e`` (rows enc and
        enc_stretch); the bias, buffer and channel configurations

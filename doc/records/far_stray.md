@@ -2,8 +2,8 @@
 
 | Stray at FAR | Rise 10-90 % | Peak step | Settled step | Overshoot |
 |---|---|---|---|---|
-| none | 11.5 ns | 593 mV | 592 mV | 0.3 % |
-| 2 pF | 11.8 ns | 610 mV | 592 mV | 3.0 % |
-| 5 pF | 14.2 ns | 641 mV | 592 mV | 8.3 % |
-| 10 pF | 17.5 ns | 666 mV | 592 mV | 12.4 % |
-| 20 pF | 21.8 ns | 679 mV | 592 mV | 14.7 % |
+| none | 11.4 ns | 593 mV | 592 mV | 0.2 % |
+| 2 pF | 11.6 ns | 607 mV | 592 mV | 2.5 % |
+| 5 pF | 14.0 ns | 638 mV | 592 mV | 7.8 % |
+| 10 pF | 17.1 ns | 663 mV | 592 mV | 11.9 % |
+| 20 pF | 21.3 ns | 676 mV | 592 mV | 14.3 % |
