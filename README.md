@@ -199,8 +199,8 @@ runs the detector alone with SHAPED from a source.
 | Start-up: SHAPED within 10 mV, PEAK within 2 mV of its reset level | 10 ms or less | 3.0 ms | 3.8 ms (ss_hot) |
 
 Two rows with mismatch are not met and stand in signoff/pending, each after three recorded runs. The tail with
-mismatch comes from the offsets of the CSA and of A1, which put a DC voltage across Rpz and move its weak-inversion
-conductance by about 4 % a millivolt (doc/notes/shaper-tail-mismatch.md). The held step at 0.06 pC reads short
+mismatch comes from the threshold mismatch of Rf's one W 2 / L 2 device against Rpz's two, which moves their
+weak-inversion conductances apart; more units in Rf, which sits in the drawn channel, is the fix that remains (doc/notes/shaper-tail-mismatch.md). The held step at 0.06 pC reads short
 on parts whose OTA carries a small share of the reset balance (doc/notes/peak-ratio-mismatch.md). Every other
 row of the next stage holds at every corner. The ENC at SHAPED includes the kit's poly resistors, which the
 combined models make noisy; at tt the largest parts are Rs (872 e), R2i (485 e), the buffer's pair (381 e), A2
@@ -330,7 +330,9 @@ make noise-poly                   # outside CI: the ENC with plain resistors in 
 
 The model fit and the noise bound use NumPy and SciPy, which `make` installs with pytest.
 
-`make test` is what `.ci/run` calls. `signoff sim signoff/aegcsa.toml BENCH --corner CORNER` runs one bench at one
+`make test` is what `.ci/run` calls. On a clean clone with an empty HOME on this machine's 8 cores, `.ci/run`
+took 28 minutes (1677 s), of which the aegcsa configuration's rows took 18 minutes and its planted faults 8.
+`signoff sim signoff/aegcsa.toml BENCH --corner CORNER` runs one bench at one
 corner.
 
 ## Layout of the repository

@@ -331,9 +331,9 @@ peak detector are schematics.
 
 SHAPED is back within 0.26 % of its peak 8 us after 0.6 pC at tt, 1.1 % at ss_cold and 1.7 % at ss_hot, where res
 and cap high lengthen both time constants (shaped bench, no row). In the quarter range SHAPED's gain is 0.247 to
-0.248 mV/fC at tt. With mismatch the pole-zero cancellation degrades: the offsets of the CSA and of A1 put a DC
-voltage between OUT and VG, which Rf never sees, and Rpz's weak-inversion conductance moves by about 4 % a
-millivolt, so one part in twenty keeps a tail above 3 % of its peak (doc/notes/shaper-tail-mismatch.md).
+0.248 mV/fC at tt. With mismatch the pole-zero cancellation degrades: Rf is one W 2 / L 2 device
+and Rpz two, in weak inversion, where a threshold mismatch of a few millivolts moves the conductance by tens of
+percent, so one part in twenty keeps a tail above 3 % of its peak (doc/notes/shaper-tail-mismatch.md).
 
 ### Noise
 
