@@ -23,3 +23,6 @@ signoff/pending with the design's 0.9797. A larger OTA share widens the creep an
 turn negative on some parts. The fix that remains is a reset that leaves the OTA at zero current without relying
 on two copies matching, for example a sampled offset, or larger sink and diode devices with the gate charge that
 they copy onto Ch cancelled.
+
+The way each scratch run called ngspice was not recorded; a run outside signoff draws other mismatch values
+unless it sets the same compatibility mode (ngspice-mismatch-draws.md).
