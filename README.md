@@ -331,7 +331,8 @@ make noise-poly                   # outside CI: the ENC with plain resistors in 
 The model fit and the noise bound use NumPy and SciPy, which `make` installs with pytest.
 
 `make test` is what `.ci/run` calls. On a clean clone with an empty HOME on this machine's 8 cores, `.ci/run`
-took 28 minutes (1677 s), of which the aegcsa configuration's rows took 18 minutes and its planted faults 8.
+took 1677 s and 1761 s in two runs, about 29 minutes at most, of which the aegcsa configuration's rows took 18
+to 20 minutes and its planted faults 8; its transients keep all eight cores busy, so fewer cores take longer.
 `signoff sim signoff/aegcsa.toml BENCH --corner CORNER` runs one bench at one
 corner.
 
