@@ -144,6 +144,16 @@ def loop_gain(returned, sent, current):
     return result
 
 
+
+def broken_loop(folder, name):
+    """Phase margin of one loop broken at one point: NAME_voltage.txt and NAME_current.txt
+    hold the voltage and the current injection runs over the same frequencies."""
+    voltage = read_table(folder / f"{name}_voltage.txt")
+    current = read_table(folder / f"{name}_current.txt")
+    if voltage["frequency"] != current["frequency"]:
+        raise MeasureError(f"{name}: the two injection runs have different frequencies")
+    return phase_margin(voltage["frequency"], loop_gain(voltage["driver"], voltage["load"], current["through"]))
+
 def unwrapped_phase(values):
     phases = []
     for value in values:
@@ -282,12 +292,7 @@ def loop(folder):
     figures = []
     crossover = None
     for name in ("csa_on", "csa_off", "csa_on_lo", "csa_off_lo", "buffer_on", "buffer_off"):
-        voltage = read_table(folder / f"loop_{name}_voltage.txt")
-        current = read_table(folder / f"loop_{name}_current.txt")
-        if voltage["frequency"] != current["frequency"]:
-            raise MeasureError(f"loop_{name}: the two injection runs have different frequencies")
-        gain = loop_gain(voltage["driver"], voltage["load"], current["through"])
-        result = phase_margin(voltage["frequency"], gain)
+        result = broken_loop(folder, f"loop_{name}")
         figures += [(f"crossover_{name}_mhz", result["crossover"] / 1e6), (f"dc_gain_{name}_db", result["dc_gain_db"])]
         # the buffer's row holds both of its modes
         if name.startswith("buffer"):
@@ -647,12 +652,7 @@ def shaperloop(folder):
     """Phase margins of the shaper's two amplifiers, each in its own loop."""
     figures = []
     for name in ("a1", "a2"):
-        voltage = read_table(folder / f"shaperloop_{name}_voltage.txt")
-        current = read_table(folder / f"shaperloop_{name}_current.txt")
-        if voltage["frequency"] != current["frequency"]:
-            raise MeasureError(f"shaperloop_{name}: the two injection runs have different frequencies")
-        gain = loop_gain(voltage["driver"], voltage["load"], current["through"])
-        result = phase_margin(voltage["frequency"], gain)
+        result = broken_loop(folder, f"shaperloop_{name}")
         figures += [(f"pm_{name}_deg", result["margin"]), (f"crossover_{name}_mhz", result["crossover"] / 1e6),
                     (f"dc_gain_{name}_db", result["dc_gain_db"])]
     return figures

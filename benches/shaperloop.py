@@ -91,14 +91,7 @@ def main():
         for suffix in ("voltage", "current"):
             (run / f"shaperloop_{suffix}.txt").rename(folder / f"shaperloop_{name}_{suffix}.txt")
 
-    try:
-        figures = measure.shaperloop(folder)
-    except measure.MeasureError as error:
-        print(f"measure error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.main(["measure.py", "shaperloop", str(folder)])
 
 
 if __name__ == "__main__":
