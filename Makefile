@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all tools netlists shaper-schematic peak-schematic cosim model model-defaults model-linearity model-cdet noise-poly tb layout layout-plots datasheet-plots pulse flow crossings signoff check test clean
+.PHONY: all tools netlists cosim model model-defaults model-linearity model-cdet noise-poly tb layout layout-plots datasheet-plots pulse flow crossings signoff check test clean
 
 all: tools netlists cosim model tb layout
 
@@ -24,13 +24,6 @@ tools:
 
 # schematics
 netlists: $(NETLISTS)
-
-# the peak detector's schematic is written from a device table, outside all
-peak-schematic:
-	python3 xschem/aegcsa_peak.py xschem/aegcsa_peak.sch
-
-shaper-schematic:
-	python3 xschem/aegcsa_shaper.py xschem/aegcsa_shaper.sch
 
 # xschem keeps only the last --tcl option, so both settings go in one. The
 # subcircuit ports follow the pin order of each cell's own symbol.

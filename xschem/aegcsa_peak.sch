@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {written by xschem/aegcsa_peak.py from its device table, do not edit here} 40 -620 0 0 0.2 0.2 {}
 T {ibias diode, 6.7 ua from the bias block,
 8/4 so that its 1/f noise stays small} 240 -160 0 0 0.15 0.15 {}
 T {10 ua to the pmos diode} 660 -160 0 0 0.15 0.15 {}

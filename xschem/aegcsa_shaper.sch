@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {written by xschem/aegcsa_shaper.py} -300 -500 0 0 0.2 0.2 {}
 T {ibias diode, 6.7 ua sourced in by the bias block;
 w 8 l 2 keeps its 1/f noise out of the enc} -40 -330 0 0 0.2 0.2 {}
 T {cd, two plates equal to the feedback's extracted cf

@@ -261,7 +261,7 @@ channel.
 | One finger of the amp's input pair with its drain on the wrong net | amp_input_finger.patch | lvs of aegcsa_amp |
 | The phase counter ending one cycle early | phase_counter_early.patch | logic_bench |
 | The range switch's gate drives swapped, so the ranges are inverted, schematic and layout script | feedback_switch_inverted.patch | gain_lo |
-| The shaper's Rpz one device where the design has two, schematic and its device table | shaper_pz_one_device.patch | tail (6.2 % at tt, tail bench) |
+| The shaper's Rpz one device where the design has two, in the schematic | shaper_pz_one_device.patch | tail (6.2 % at tt, tail bench) |
 
 ### Open items
 
@@ -321,7 +321,6 @@ SIGNOFF PASS is signed off.
 ```
 make pulse      # builds the netlists and the sequencer, then prints gain and rise time at tt
 make test       # tests of the measurement code, then signoff run on each configuration
-make shaper-schematic peak-schematic   # rewrite the two next-stage schematics from their device tables
 make crossings  # outside CI: every block's shortest bench at the crossing corners
 make datasheet-plots              # outside CI: the datasheet's curves at tt
 make model-linearity model-cdet   # outside CI: the model's records in doc/records
@@ -340,7 +339,7 @@ corner.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the seven leaf cells, schematic and symbol; the shaper's and the peak detector's schematics are written by the scripts beside them from their device tables |
+| xschem/ | the seven leaf cells, schematic and symbol |
 | spice/ | aegcsa_channel and aegcsa_frontend, the tops, written by hand |
 | benches/ | one ngspice deck a bench, and `measure.py`, which reads their waveforms and prints the figures |
 | rtl/ | aegcsa_sequencer and its co-simulation wrapper, and the channel's port view |
