@@ -16,17 +16,6 @@ proc place {cell name x y {orientation 0}} {
     select clear
 }
 
-# via stack from metal lower to metal upper, a 0.7 um pad on each metal
-proc stack {x y lower upper} {
-    set vias {via1 via2 via3}
-    for {set level $lower} {$level <= $upper} {incr level} {
-        paint_um metal$level [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    }
-    for {set level $lower} {$level < $upper} {incr level} {
-        paint_um [lindex $vias [expr {$level - 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
 # contact from a device's local interconnect stripe up to metal2
 proc tie {x y} {
     paint_um viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
