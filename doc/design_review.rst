@@ -396,3 +396,9 @@ benches, where the channel is one flat extraction of the macro.
      - shapednoise's breakdown, ``enc_bias_chain_e`` (722 e before the repair, 115 e after, tt); shapednoise
        ``enc_e`` 1518 e before, 1306 e after at tt; noise ``enc_e`` (rows enc and
        enc_stretch); the bias, buffer and channel configurations
+   * - 40
+     - PEAK drifts down while armed, so a charge 3 us after PD_RST falls fails the held-step row at tt and
+       ss_hot.
+     - moderate
+     - The datasheet gives a 1 us wait after PD_RST falls.
+     - peak bench, 1 us wait only

@@ -4,7 +4,7 @@ module aegcsa_channel (
     inout  wire VDD,
     inout  wire VSS,
     input  wire IREF,
-    inout  wire IN,
+    input  wire IN,
     output wire OUT,
     output wire FAR,
     input  wire BUF_EN,

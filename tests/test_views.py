@@ -55,7 +55,7 @@ def test_view_matches_the_netlist():
 MUTATIONS = [
     ("    input  wire INJ2,\n", "    input  wire INJ_2,\n"),
     ("    input  wire INJ3,\n    input  wire GAIN_LO,\n", "    input  wire INJ3,\n"),
-    ("    inout  wire IN,\n    output wire OUT,\n", "    output wire OUT,\n    inout  wire IN,\n"),
+    ("    input  wire IN,\n    output wire OUT,\n", "    output wire OUT,\n    input  wire IN,\n"),
 ]
 
 

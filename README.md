@@ -189,7 +189,7 @@ runs the detector alone with SHAPED from a source.
 | Second 0.06 pC pulse 10 us after the first, over the first | 0.98 to 1.02 | 1.000 | 1.001 (ss_hot) |
 | ENC estimate at SHAPED, 1 kHz to 100 MHz | 2000 e or less | 1306 e | 1492 e (ss_hot) |
 | Phase margin of A1 and of A2 | 50 deg or more | 79, 99 deg | 76, 94 deg (ff_cold) |
-| PEAK's step over SHAPED's step, 0.06 to 0.6 pC and code 15 | 0.98 to 1.02 | 0.982 to 0.998 | 0.982 (tt) |
+| PEAK's step over SHAPED's step, 0.06 to 0.6 pC and code 15, charge 1 us after PD_RST falls | 0.98 to 1.02 | 0.982 to 0.998 | 0.982 (tt) |
 | The same with 10 mismatch samples at tt | 0.98 to 1.02 | 0.9797, not met | |
 | PEAK's droop over 20 us of hold | 2 mV or less | 0.02 mV | 0.17 mV (ss_hot) |
 | PEAK within 2 mV of its reset level after PD_RST rises | 2 us or less | 0.98 us | 1.14 us (ss_cold) |
@@ -202,7 +202,10 @@ Two rows with mismatch are not met and stand in signoff/pending, each after thre
 mismatch comes from the threshold mismatch of Rf's one W 2 / L 2 device against Rpz's two, which moves their
 weak-inversion conductances apart; more units in Rf, which sits in the drawn channel, is the fix that remains (doc/notes/shaper-tail-mismatch.md). The held step at 0.06 pC reads short
 on parts whose OTA carries a small share of the reset balance (doc/notes/peak-ratio-mismatch.md). Every other
-row of the next stage holds at every corner. The ENC at SHAPED includes the kit's poly resistors, which the
+row of the next stage holds at every corner. While armed with no charge, PEAK keeps falling slowly, so the
+held-step row is given for a charge 1 us after PD_RST falls. With the charge 3 us after PD_RST falls, its step
+read from PEAK's level just before it, the row fails at tt and ss_hot (the peak bench's circuit with the wait
+changed, run outside CI). The ENC at SHAPED includes the kit's poly resistors, which the
 combined models make noisy; at tt the largest parts are Rs (872 e), R2i (485 e), the buffer's pair (381 e), A2
 (364 e) and A1 (361 e), and the bias chain gives 115 e (shapednoise bench, tt). The datasheet gives the rest.
 
@@ -305,7 +308,7 @@ aegcsa_frontend has the channel's twelve ports in their order, then these. The b
 | Port | Direction | Function |
 |---|---|---|
 | SHAPED | out | CR-RC output, quiescent at VCM, falls by about 1 mV/fC at its peak about 1 us after the charge |
-| PEAK | out | SHAPED's lowest level since the last reset, for an ADC, load 2 pF |
+| PEAK | out | SHAPED's lowest level since the last reset, less a slow drift while armed (see the datasheet's Peak detector), for an ADC, load 2 pF |
 | PD_RST | in | 1.8 V logic, high resets the peak detector to SHAPED's level, low arms it |
 
 The sequencer gains PD_RST_IN and PD_RST. With the synchronised TEST_EN low, PD_RST follows PD_RST_IN through a

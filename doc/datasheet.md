@@ -71,6 +71,7 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 | Detector | 10 pF, biased through 10 MOhm, far electrode coupled to FAR by 100 pF |
 | Load on OUT | 2 pF |
 | Stray capacitance at FAR | small against 1 pF (see Stray capacitance at FAR) |
+| Capacitance from IN to ground | not bootstrapped, slows the rise; keep it small against 1 pF (see Stray capacitance at FAR) |
 | Input charge | 0.06 to 0.6 pC (GAIN_LO low) or 0.24 to 2.4 pC (GAIN_LO high), of the sign that steps OUT down |
 | Mean detector current into IN | below 4.1 nA at every corner (see Rate limit) |
 
@@ -262,6 +263,11 @@ move. Keep FAR's stray well below 1 pF where the peak is read as the charge.
 These figures are from doc/plots/far_stray.sp at tt, run by `make datasheet-plots` on the drawn macro as one
 flat extraction (doc/records/far_stray.md).
 
+Capacitance from IN to ground, such as the pad, its ESD and the wiring to an off-chip detector, is not
+bootstrapped either and adds to the detector's capacitance as the CSA sees it. With 5 pF from IN to ground the
+rise fails the specification's 25 ns at tt and ss_hot (the pulse bench with that capacitance added, run outside
+CI). Every row in this datasheet was run with no capacitance on IN beyond the macro's own wiring.
+
 ## Test mode
 
 On a rising TEST_EN the sequencer steps the code from 1 to 15. Each code is held on INJ[3:0] for 20 clock cycles
@@ -274,7 +280,7 @@ before its rising edge, and the code's peak is compared with k/15 of code 15's.
 |---|---|
 | TEST_EN rises | 0 (asynchronous) |
 | PD_RST high | second rising clock edge after TEST_EN rises, for two cycles |
-| INJ = 1 | fourth rising clock edge after TEST_EN rises (3 to 4 cycles later), one cycle after PD_RST falls |
+| INJ = 1 | fifth rising clock edge after TEST_EN rises (4 to 5 cycles later), one cycle after PD_RST falls |
 | INJ = k | 40 (k - 1) cycles after INJ = 1, for 20 cycles |
 | PD_RST high in each code | cycles 31 to 38 after INJ = k rises, low again one cycle before INJ = k + 1 |
 | DONE rises | 600 cycles after INJ = 1 |
@@ -299,7 +305,7 @@ yet. OUT's only load on chip is the shaper. The channel passes VCM, VRF and two 
 |---|---|---|
 | the channel's twelve | as the channel's | OUT stays a pin, loaded on chip by the shaper alone |
 | SHAPED | out | CR-RC output, quiescent at VCM, falls by about 1 mV/fC at its peak |
-| PEAK | out | SHAPED's lowest level since the last reset, for an ADC, load 2 pF |
+| PEAK | out | SHAPED's lowest level since the last reset, less a slow drift while armed (see Peak detector), for an ADC, load 2 pF |
 | PD_RST | in | 1.8 V logic, high resets the peak detector to SHAPED's level, low arms it |
 
 ### Transfer
@@ -374,12 +380,13 @@ so its offset sits inside it. While SHAPED falls the sink pulls the hold capacit
 turns, the sink stops and PEAK holds the lowest level. PD_RST high switches a 2 uA pull-up onto the hold
 capacitor and three quarters of it into the sink's diode, so the loop follows SHAPED with the OTA supplying the
 rest. When PD_RST falls the sink brings the hold capacitor to the level where the OTA's current is zero, which is
-where a peak is held, and the reset level and the held level share the same offsets. Read PEAK's reset level at
-least 1 us after PD_RST falls.
+where a peak is held, and the reset level and the held level share the same offsets. While armed with no
+charge, PEAK keeps falling slowly. Read its reset level 1 us after PD_RST falls, not later. A charge whose step is
+smaller than PEAK's drift since then leaves PEAK where the drift put it.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| PEAK's step over SHAPED's step, 0.06, 0.2, 0.6 pC and code 15 | 0.98 to 1.02 | 0.982 to 0.998 | 0.982 (tt) |
+| PEAK's step over SHAPED's step, 0.06, 0.2, 0.6 pC and code 15, charge 1 us after PD_RST falls | 0.98 to 1.02 | 0.982 to 0.998 | 0.982 (tt) |
 | The same, 10 mismatch samples at tt | 0.98 to 1.02 | 0.9797 to 0.9987, not met | |
 | PEAK's droop over 20 us of hold | 2 mV or less | 0.02 mV | 0.17 mV (ss_hot) |
 | PEAK within 2 mV of its reset level after PD_RST rises | 2 us or less | 0.98 us | 1.14 us (ss_cold) |
@@ -389,9 +396,12 @@ least 1 us after PD_RST falls.
 | Frontend idle power, detector armed | 3.5 mW or less | 2.80 mW | |
 | Start-up: SHAPED within 10 mV of its settled level and PEAK within 2 mV of its reset level | 10 ms or less | 3.0 ms | 3.8 ms (ss_hot) |
 
-The loop margins come from the detector alone with SHAPED driven from a source (peakloop bench), because the
-loop closes inside the cell. Every held step reads about 1 mV short, which is 1.8 % of the 0.06 pC step, and a
-part whose OTA carries a small share of the reset balance reads shorter still
+The peak bench puts every charge 1 us after PD_RST falls and reads the step from PEAK's level 0.1 us before
+it. With the charge 3 us after PD_RST falls, read the same way from PEAK's level just before it, the held-step
+row fails at tt and ss_hot, because PEAK has drifted down in the meantime (the peak bench's circuit with the
+wait changed, run outside CI). The loop margins come from the detector alone with SHAPED driven from a source
+(peakloop bench), because the loop closes inside the cell. Every held step reads about 1 mV short, which is
+1.8 % of the 0.06 pC step, and a part whose OTA carries a small share of the reset balance reads shorter still
 (doc/notes/peak-ratio-mismatch.md). In test mode the falling INJ edge's pulse, which lifts SHAPED above VCM,
 moves PEAK by 0.16 mV at most between cycles 10 and 29 (fronttest bench, every corner).
 
