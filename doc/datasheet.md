@@ -70,8 +70,8 @@ series with its coupling capacitor. The gain is therefore 0.909/Cf, which is why
 | Reference current IREF | 10 uA |
 | Detector | 10 pF, biased through 10 MOhm, far electrode coupled to FAR by 100 pF |
 | Load on OUT | 2 pF |
-| Stray capacitance at FAR | small against 1 pF (see Stray capacitance at FAR) |
-| Capacitance from IN to ground | not bootstrapped, slows the rise; keep it small against 1 pF (see Stray capacitance at FAR) |
+| Stray capacitance at FAR | small against 1 pF (see Stray capacitance at FAR and IN) |
+| Capacitance from IN to ground | not bootstrapped, slows the rise; keep it small against 1 pF (see Stray capacitance at FAR and IN) |
 | Input charge | 0.06 to 0.6 pC (GAIN_LO low) or 0.24 to 2.4 pC (GAIN_LO high), of the sign that steps OUT down |
 | Mean detector current into IN | below 4.1 nA at every corner (see Rate limit) |
 
@@ -246,7 +246,7 @@ below 0.85 mV/fC (model, 0.867 mV/fC at 25 pF and 0.833 at 30 pF).
 
 ![Rise time against detector capacitance](datasheet_rise_cdet.png)
 
-## Stray capacitance at FAR
+## Stray capacitance at FAR and IN
 
 The buffer restores FAR through its transconductance, and board capacitance at FAR is not bootstrapped. It slows
 the rise and makes the enabled loop ring, so the peak overshoots the settled step. The settled gain does not
